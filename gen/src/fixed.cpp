@@ -1,0 +1,115 @@
+#include <algorithm>
+
+#include "cell.hpp"
+#include "error.hpp"
+
+namespace gird {
+
+void add_port_label(Layout &l, const Subckt &s, const std::string &net, const std::string &layer, const Rect &box,
+                    const std::string &port_class, const std::string &use, bool abutment) {
+    auto it = std::find(s.ports.begin(), s.ports.end(), net);
+    Label label;
+    label.layer = layer;
+    label.box = box;
+    label.text = net;
+    label.port = it == s.ports.end() ? 0 : int(it - s.ports.begin()) + 1;
+    label.port_class = port_class;
+    label.port_use = use;
+    label.abutment = abutment;
+    l.labels.push_back(label);
+}
+
+static bool has_port(const Subckt &s, const std::string &p) {
+    return std::find(s.ports.begin(), s.ports.end(), p) != s.ports.end();
+}
+
+void draw_frame(Layout &l, const Template &t, const Subckt &s, bool implants) {
+    long w = l.width, h = l.height, half = t.rail_met1_width / 2;
+    long cut = t.rule("ct.1") / 2;
+
+    // rails
+    l.add("metal1", {0, -half, w, half});
+    l.add("metal1", {0, h - half, w, h + half});
+    l.add("locali", {0, t.rail_li1_bottom, w, t.rail_li1_top});
+    l.add("locali", {0, h - t.rail_li1_top, w, h - t.rail_li1_bottom});
+    for (long x = t.rail_mcon_offset; x + cut <= w; x += t.rail_mcon_pitch) {
+        l.add("viali", centred(x, 0, cut, cut));
+        l.add("viali", centred(x, h, cut, cut));
+    }
+    add_port_label(l, s, "VGND", "metal1", {0, -half, w, half}, "bidirectional", "ground", true);
+    add_port_label(l, s, "VPWR", "metal1", {0, h - half, w, h + half}, "bidirectional", "power", true);
+
+    // wells
+    l.add("nwell", {-t.nwell_overhang, t.well_boundary, w + t.nwell_overhang, h + t.nwell_overhang});
+    long lx = t.column_offset;
+    if (has_port(s, "VPB"))
+        add_port_label(l, s, "VPB", "nwell", centred(lx, t.track_y(t.li1_high - 1), cut, cut), "bidirectional", "power");
+    if (has_port(s, "VNB")) {
+        l.add("pwell", {0, 0, w, t.well_boundary});
+        add_port_label(l, s, "VNB", "pwell", centred(lx, t.track_y(t.li1_low), cut, cut), "bidirectional", "ground");
+    }
+
+    if (implants) {
+        l.properties.push_back({"MASKHINTS_NSDM", "0 0 " + std::to_string(w) + " " + std::to_string(t.well_boundary)});
+        l.properties.push_back({"MASKHINTS_PSDM", "0 " + std::to_string(t.well_boundary) + " " + std::to_string(w) + " " + std::to_string(h)});
+    }
+}
+
+CellResult generate_fixed(const Subckt &s, const Settings &settings, const Template &t) {
+    if (!s.devices.empty())
+        throw InputError(s.file, s.devices.front().line, "a " + settings.mode + " cell holds no devices");
+    CellResult r;
+    r.sites = settings.sites;
+    Layout &l = r.layout;
+    l.cell = s.name;
+    l.width = t.site_width * settings.sites;
+    l.height = t.height;
+
+    if (settings.mode == "fill") {
+        check_ports(s, {"VGND", "VNB", "VPB", "VPWR"});
+        draw_frame(l, t, s, false);
+        l.properties.push_back({"LEFclass", "CORE SPACER"});
+    } else {
+        check_ports(s, {"VGND", "VPWR"});
+        draw_frame(l, t, s, false);
+        l.properties.push_back({"LEFclass", "CORE WELLTAP"});
+
+        // ties: a row of contacts at the relaxed licon spacing, centred
+        long cut = t.rule("licon.1") / 2;
+        long pitch = t.rule("licon.1") + t.rule("licon.2") + t.margin;
+        long keep = t.rule("difftap.3") / 2 + t.margin;
+        long room = l.width - 2 * keep - t.rule("licon.1");
+        if (room < 0)
+            throw SolveError("tap", "no layout: " + std::to_string(settings.sites) + " sites leave no room for a tie contact");
+        int count = int(room / pitch) + 1;
+        long first = l.width / 2 - pitch * (count - 1) / 2;
+        long enclose = t.rule("licon.7");
+        long li_keep = t.rule("li.3") / 2 + t.margin;
+
+        struct Tie { int track; const char *diff, *cont; };
+        for (const Tie &tie : {Tie{t.li1_low, "psubdiff", "psubdiffcont"}, Tie{t.li1_high, "nsubdiff", "nsubdiffcont"}}) {
+            long y = t.track_y(tie.track);
+            for (int i = 0; i < count; ++i)
+                l.add(tie.cont, centred(first + pitch * i, y, cut, cut));
+            long left = first - cut, right = first + pitch * (count - 1) + cut;
+            l.add(tie.diff, {left, y - cut - enclose, right, y + cut + enclose});
+            long ext = t.rule("li.5");
+            if (tie.track == t.li1_low)
+                l.add("locali", {li_keep, t.rail_li1_top, l.width - li_keep, y + cut + ext});
+            else
+                l.add("locali", {li_keep, y - cut - ext, l.width - li_keep, l.height - t.rail_li1_top});
+        }
+
+        // implants: p+ only around the substrate tie and n+ only around the well tie
+        std::string w = std::to_string(l.width), h = std::to_string(l.height), b = std::to_string(t.well_boundary);
+        long low = t.track_y(t.li1_low + 1) + t.track_pitch / 2;
+        long high = t.height - low;
+        l.properties.push_back({"MASKHINTS_PSDM", "0 0 " + w + " " + std::to_string(low) + " 0 " + b + " " + w + " " + std::to_string(high)});
+        l.properties.push_back({"MASKHINTS_NSDM", "0 " + std::to_string(low) + " " + w + " " + b + " 0 " + std::to_string(high) + " " + w + " " + h});
+    }
+    l.properties.push_back({"LEFsite", t.site});
+    l.properties.push_back({"LEFsymmetry", "X Y"});
+    return r;
+}
+
+}

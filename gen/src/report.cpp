@@ -1,0 +1,88 @@
+#include "report.hpp"
+
+#include <cmath>
+#include <fstream>
+#include <iomanip>
+#include <sstream>
+
+#include "error.hpp"
+
+namespace gird {
+
+KitSize kit_cell_size(const std::string &lef_path, const std::string &cell) {
+    std::ifstream in(lef_path);
+    if (!in)
+        throw InputError(lef_path, 0, "cannot read the kit's LEF");
+    KitSize k;
+    std::string line;
+    bool inside = false;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string first;
+        words >> first;
+        if (first == "MACRO") {
+            std::string name;
+            words >> name;
+            inside = name == cell;
+        } else if (inside && first == "SIZE") {
+            std::string by;
+            words >> k.width_um >> by >> k.height_um;
+            k.found = true;
+            break;
+        }
+    }
+    if (!k.found)
+        throw InputError(lef_path, 0, "kit cell " + cell + " is not in the kit's LEF");
+    return k;
+}
+
+static std::string quote(const std::string &s) {
+    std::string out = "\"";
+    for (char c : s) {
+        if (c == '"' || c == '\\')
+            out += '\\';
+        out += c;
+    }
+    return out + "\"";
+}
+
+static std::string fixed(double v, int places) {
+    std::ostringstream s;
+    s << std::fixed << std::setprecision(places) << v;
+    return s.str();
+}
+
+std::string report_json(const CellResult &r, const Template &t, const Settings &s, const KitSize &kit, const std::string &generator) {
+    double width = r.layout.width * t.grid_um, height = r.layout.height * t.grid_um;
+    std::ostringstream o;
+    o << "{\n";
+    o << "  \"cell\": " << quote(r.layout.cell) << ",\n";
+    o << "  \"generator\": " << quote(generator) << ",\n";
+    o << "  \"girdgen_version\": " << quote(GIRDGEN_VERSION) << ",\n";
+    o << "  \"z3_version\": " << quote(z3_version()) << ",\n";
+    o << "  \"mode\": " << quote(s.mode) << ",\n";
+    o << "  \"transistors\": " << r.transistors << ",\n";
+    o << "  \"sites\": " << r.sites << ",\n";
+    o << "  \"width_um\": " << fixed(width, 3) << ",\n";
+    o << "  \"height_um\": " << fixed(height, 3) << ",\n";
+    o << "  \"area_um2\": " << fixed(width * height, 4) << ",\n";
+    o << "  \"kit_cell\": " << (s.kit_cell.empty() ? "null" : quote(s.kit_cell)) << ",\n";
+    if (kit.found) {
+        int kit_sites = (int)std::lround(kit.width_um / (t.site_width * t.grid_um));
+        o << "  \"kit_sites\": " << kit_sites << ",\n";
+        o << "  \"kit_area_um2\": " << fixed(kit.width_um * kit.height_um, 4) << ",\n";
+    } else {
+        o << "  \"kit_sites\": null,\n  \"kit_area_um2\": null,\n";
+    }
+    o << "  \"stages\": [";
+    for (size_t i = 0; i < r.stages.size(); ++i) {
+        const auto &st = r.stages[i];
+        o << (i ? ",\n" : "\n") << "    {\"name\": " << quote(st.name) << ", \"rlimit\": " << st.rlimit
+          << ", \"rlimit_used\": " << st.used << ", \"result\": " << quote(st.result) << ", \"value\": " << st.value << "}";
+    }
+    o << (r.stages.empty() ? "]\n" : "\n  ]\n");
+    o << "}\n";
+    return o.str();
+}
+
+}
