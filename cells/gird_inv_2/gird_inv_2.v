@@ -1,0 +1,7 @@
+module gird_inv_2 (A, Y, VGND, VNB, VPB, VPWR);
+  input A;
+  output Y;
+  inout VGND, VNB, VPB, VPWR;
+
+  assign Y = ~A;
+endmodule

@@ -1,0 +1,3 @@
+module gird_tap_1 (VGND, VPWR);
+  inout VGND, VPWR;
+endmodule
