@@ -1,0 +1,141 @@
+==============================
+Design review of the GIRD plan
+==============================
+
+The plan of the library (*GIRD architecture*) went through a design review, and the plan was changed
+for every finding. The table gives each finding, the change that
+answers it and the test or run that covers it. Where the covering work belongs to a later step, the step
+of the order of work (*GIRD architecture*, Order of work) is named instead.
+
+Findings
+========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - An nfet of 0.36 named ``nfet_01v8`` comes back from Magic's extraction as ``special_nfet_01v8``,
+       so LVS fails on the device. ngspice has no ``nfet_01v8`` bin below 0.42, so every run stops with
+       "could not find a valid modelname". A ``.mag`` without FIXED_BBOX gets no areaid.standardc.
+     - high
+     - Schematics name ``special_nfet_01v8`` from 0.36 up to 0.42 and ``nfet_01v8`` from 0.42. girdgen
+       refuses any other pairing with the file and line. Every ``.mag`` carries FIXED_BBOX.
+     - Catch2 cases tagged ``[dr1]`` in ``gen/tests`` at 0.355, 0.36, 0.415 and 0.42. The pairing cases
+       of ``tests/test_girdgen.py`` at the same widths. ``tests/test_dr1_device.py`` takes a 0.36
+       special nfet through ``signoff extract`` and ngspice. ``tests/test_girdgen.py`` requires
+       FIXED_BBOX in every ``.mag`` that girdgen writes.
+   * - DR2
+     - CI ran only ``make test`` and ``signoff run``, so on a fresh clone nothing was built and every
+       check that needs a view failed. The plan's stages added up to 75 minutes against a limit of 60.
+     - high
+     - ``make`` builds everything that CI needs. ``.ci/run`` runs ``make``, ``make test`` and then
+       ``signoff run`` whole. Stage budgets total 60 minutes on two cores.
+     - ``make`` and ``.ci/run``. The budget benchmark ``scripts/ci-budget.sh``, pinned to two cores,
+       writes ``reports/ci-budget.md``.
+   * - DR3
+     - The generators wrote straight into the committed ``mag/``, ``lef/`` and ``lib/``, so the
+       rebuilt check compared each file with itself and could never fail.
+     - high
+     - Every generator writes under ``build/``. ``make promote`` copies the built views to the committed
+       folders.
+     - girdgen and ``scripts/magic/views.tcl`` write under ``build/``. ``make promote``. signoff's
+       rebuilt check pairs ``mag/`` and ``lef/`` with their counterparts under ``build/``.
+   * - DR4
+     - Fault patches written against a generated ``.mag`` stop applying once the generator's output
+       moves, and a patch on a ``.mag`` that the build regenerates is undone. A crash is no catch.
+     - high
+     - The feedback fault patches the schematic and regenerates xnx2. The swap and dropped-contact
+       faults are Magic Tcl scripts that find their target by label in the built ``.mag``. Each fault
+       remakes only what it touches.
+     - Steps 3 to 6, each fault with its parts. The dropped contact comes with the objectives (step 3),
+       the feedback faults with xnx2 (step 4) and the CIN and X1 swap with the cmp42 vector bench
+       (step 6).
+   * - DR5
+     - The first routed block leaves one-site gaps whose n-wells break the well spacing, and ORFS needs
+       Liberty, a buffer and a tie cell, which arrive much later.
+     - high
+     - ``gird_fill_1`` comes with the first cells. The sampler block is placed and routed by an OpenROAD
+       Tcl script with no Liberty and no resizer, and every gap is filled.
+     - ``gird_fill_1`` exists from the first cells. The sampler block and signoff's routed check come in
+       step 2 (pending row ``gird:routed``).
+   * - DR6
+     - The contact report read a hierarchical composed ``.mag``, found no li1 under a top-level mcon and
+       passed a lone mcon. Objective 2 of a composed cell could never equal the measured margin figure.
+     - high
+     - Composed cells are written flat, and their generator report adds the modules' figures to the
+       composition's. The dropped-contact fault targets a top-level mcon on a module pin.
+     - Step 5, where composed cells are written flat, with a test that objective 2 equals the margin
+       figure for cmp42 and the dropped-contact fault.
+   * - DR7
+     - Characterising every cell in CI takes hours. cmp42 has 16 side states per input and 80 transients
+       per grid point, about 78 minutes per corner on one core.
+     - high
+     - A first pass finds each arc's slowest side state at the grid's corners and centre, and a second
+       sweeps the grid for that state alone. One worker per cell, corner and pin, longest first. Runs
+       stop at their last measurement, and the grid starts at 5 by 5.
+     - Step 7, the characteriser, with the transient count per cell held by a test and the
+       characterisation stage in the budget benchmark.
+   * - DR8
+     - A composed cmp42 of nine modules, with every route and a proof per objective, has no bound on
+       solver effort, and an exhausted rlimit fails CI.
+     - high
+     - Module interiors are constants, and only junction and inter-module terms enter objectives 1 and 2.
+       The width bound starts from the sum of the module widths. Solver effort is benchmarked before the
+       first composed cell.
+     - The solver effort benchmark of the objectives step (step 3), recording rlimit, time and peak
+       memory for gird_inv_2, a 10-transistor cell, a 16-transistor case and a four-module composition,
+       with twice the measured effort as headroom.
+   * - DR9
+     - With two contacts side by side as the only double class, devices of 0.36 to 0.42 need a gate
+       pitch near 0.86 and cmp42 grows to about three times the kit's area. mcons on adjacent tracks put
+       their met1 pads 0.05 to 0.11 apart, under m1.2 (0.14).
+     - medium
+     - Two contacts stack along the gate on devices of 0.59 or more, at no cost in width, and the cell
+       notes size devices to that where the circuit allows. mcons never sit on vertically adjacent
+       nodes. A second diffusion strip per half is kept as a later lever. Every cell's area is reported
+       beside the nearest kit cell.
+     - The 0.59 stacking rule in *GIRD template* (Row plan) and in the cell notes. The mcon rule as a
+       girdgen constraint with a Catch2 case. The area beside the kit cell in ``build/gen/CELL.json``.
+       signoff's drc on every cell.
+   * - DR10
+     - Abutment of every pair of row cells in every flip passes signoff's 500 junctions at about 11 row
+       cells, so CI could not check what a release run checks.
+     - medium
+     - The plan for that count is settled before release 0.2.
+     - Before release 0.2 (pending row ``brief:bench:abutment_plan_500``).
+   * - DR11
+     - The first step and the compressor step each held several issues of work, more than one session.
+     - medium
+     - The order of work is split into steps of about three hours, each landed green before the next.
+     - The order of work in steps (*GIRD architecture*, Order of work).
+
+Second review
+=============
+
+Case 1 of a second review changes the circuits of the mux and the compressors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Bare transmission-gate outputs of the mux reach cell pins, so Liberty delays read far too fast
+       once cells chain. X3 to COUT to CIN to C passes four transmission gates in series, about 10 RC,
+       where STA adds up 4 RC.
+     - high
+     - ``gird_mux2_1`` drives Y, and the ``gird_cmp42`` cells drive C and COUT, through two inverters
+       inside the cell. The bare mux is kept only as an inner module. Until these cells exist the rule
+       stands in the reason of their pending row, and it goes into each cell's notes when it is drawn.
+     - Not built yet. The case stands on the pending list as ``brief:review:mux_output_buffers``
+       (steps 4 and 5).

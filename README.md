@@ -1,0 +1,68 @@
+# GIRD
+
+GIRD is a library of yield-first arithmetic standard cells for SKY130 (sky130A). Its cells are 16 tracks
+tall, so every gate, diffusion and li1 to met1 connection can take a second contact. They are drawn by
+`girdgen`, the project's own C++17 generator, which places and routes each cell as one z3 problem and
+writes Magic `.mag`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | installs missing packages and the Python venv, builds girdgen, generates every cell, writes GDS and LEF, runs the extraction and builds everything else that CI builds |
+| `make test` | runs pytest, which runs the girdgen Catch2 tests too |
+| `make promote` | copies the built `.mag` and LEF views under `build/` to the committed `mag/` and `lef/` |
+| `make signoff` | runs `signoff run signoff/gird.toml` on the built views |
+| `.ci/run` | the CI job: installs what it uses, runs `make`, `make test` and `signoff run` whole, prints the pending list and each stage's time |
+
+Every build step writes under `build/`, which is never committed. `PDK_ROOT` must name the folder that
+holds `sky130A`.
+
+## Sign-off
+
+The library is judged by `signoff`, a tool installed on the machine and not part of the project. Only a
+run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on
+`signoff/pending` with its reason. No release is cut while that list holds a row.
+
+## Requirements
+
+- g++ with C++17, CMake
+- z3 with its C++ API (`libz3-dev`)
+- toml++ (`libtomlplusplus-dev`)
+- Catch2 3 (`catch2`)
+- Boost headers, for Boost.Polygon
+- Magic, ngspice and KLayout on `PATH`
+- Python 3.11, with pytest in `build/venv`
+
+## Cells
+
+| cell | function | sites |
+|---|---|---|
+| `gird_inv_2` | inverter, Y = !A, drive 2 | 4 |
+| `gird_tap_1` | n-well tie to VPWR, substrate tie to VGND | 2 |
+| `gird_fill_1` | rails and wells only | 1 |
+
+A site is 0.46 um by 5.44 um. The width of `gird_inv_2` is the least that girdgen proves, and a test
+holds it to a hand count of 4 sites. Each cell also has a functional Verilog model beside its schematic
+(`cells/CELL/CELL.v`), which signoff's logic check simulates against the extracted transistors.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| `template/` | `gird.toml`, the template that girdgen and the Python tools read |
+| `gen/` | girdgen sources (`src/`) and its Catch2 tests (`tests/`) |
+| `cells/CELL/` | the sized schematic `CELL.spice` and the generator settings `CELL.toml` |
+| `scripts/` | Magic Tcl, KLayout Python and shell scripts of the build |
+| `mag/`, `lef/` | committed views, copied from `build/` by `make promote` |
+| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `tests/` | pytest cases, inputs written here in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
+| `benches/` | ngspice testbenches that signoff runs |
+| `studies/` | studies of the circuits and the schedule |
+| `block/` | the routed blocks |
+| `reports/` | short generated reports |
+| `doc/` | the reference documents *GIRD template* and *Design review of the GIRD plan*, and datasheets in `doc/cells/` |
+| `.ci/` | the CI job |
+
+Every generated file names the command that made it in its first line. A `.mag` file must begin with
+the line `magic`, so generated `.mag` files carry a `GENERATOR` property naming the command instead.
