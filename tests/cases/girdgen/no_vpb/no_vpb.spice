@@ -1,0 +1,5 @@
+* no_vpb: subckt line without VPB
+.subckt no_vpb A Y VGND VNB VPWR
+XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends

@@ -1,0 +1,5 @@
+* pair_nfet_042: inverter, nfet_01v8 at 0.42 um
+.subckt pair_nfet_042 A Y VGND VNB VPB VPWR
+XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends

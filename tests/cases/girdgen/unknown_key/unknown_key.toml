@@ -1,0 +1,6 @@
+mode = "flat"
+colour = "blue"
+kit_cell = "sky130_fd_sc_hd__inv_2"
+
+[rlimit]
+width = 40000000

@@ -1,0 +1,159 @@
+import json
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+CASES = Path("tests/cases/girdgen")
+FLAT = CASES / "flat.toml"
+MESSAGE = re.compile(r"girdgen: (.+):(\d+): (.+)")
+BBOX = re.compile(r"^string FIXED_BBOX 0 0 (\d+) (\d+)$", re.M)
+REPORT_KEYS = {"cell", "sites", "width_um", "area_um2", "transistors", "kit_cell",
+               "kit_sites", "z3_version", "stages"}
+
+
+def refusal(run):
+    assert run.returncode == 2, run.stderr
+    lines = run.stderr.strip().splitlines()
+    assert len(lines) == 1, run.stderr
+    match = MESSAGE.fullmatch(lines[0])
+    assert match, lines[0]
+    assert run.written == []
+    return Path(match[1]), int(match[2]), match[3]
+
+
+def check_written(run, root):
+    assert run.returncode == 0, run.stderr
+    template = tomllib.loads((root / "template/gird.toml").read_text())
+    units = round(1 / template["grid"])
+    report = json.loads(run.report.read_text())
+    assert REPORT_KEYS <= report.keys()
+    assert report["cell"] == run.cell
+    for stage in report["stages"]:
+        assert {"name", "rlimit", "rlimit_used", "result"} <= stage.keys()
+        assert stage["result"] == "optimal", stage
+
+    text = run.mag.read_text()
+    assert text.splitlines()[0] == "magic"
+    assert "string LEFsite gird" in text.splitlines()
+    bbox = BBOX.search(text)
+    assert bbox, f"{run.mag} has no FIXED_BBOX"
+    width, height = (int(value) for value in bbox.groups())
+    assert width == round(report["sites"] * template["site_size"]["width"] * units)
+    assert height == round(template["site_size"]["height"] * units)
+    return report
+
+
+# bad schematics
+@pytest.mark.parametrize("case, line, words", [
+    ("bad_model", 4, "unknown device"),
+    ("bad_m", 4, "m= is not supported"),
+    ("bad_nf", 4, "nf= is not supported"),
+    ("no_vpb", 2, "missing"),
+    ("port_twice", 2, "twice"),
+    ("bad_number", 4, "bad number"),
+    ("bad_length", 4, "l must be 0.15"),
+    ("m_after_continued", 5, "m= is not supported"),
+])
+def test_bad_schematic(generate, root, case, line, words):
+    path, number, reason = refusal(generate(root / CASES / case, settings=root / FLAT))
+    assert path.parts[-2:] == (case, f"{case}.spice")
+    assert number == line
+    assert words in reason
+
+
+@pytest.mark.parametrize("case, line", [("unknown_key", 2), ("unknown_rlimit_key", 6)])
+def test_unknown_settings_key(generate, root, case, line):
+    path, number, reason = refusal(generate(root / CASES / case))
+    assert path.parts[-2:] == (case, f"{case}.toml")
+    assert number == line
+    assert "unknown key" in reason
+
+
+@pytest.mark.parametrize("case, missing", [("no_toml", "no_toml.toml"),
+                                           ("no_spice", "no_spice.spice")])
+def test_missing_cell_file(generate, root, case, missing):
+    path, number, reason = refusal(generate(root / CASES / case))
+    assert path.parts[-2:] == (case, missing)
+    assert number == 0
+    assert "cannot read" in reason
+
+
+def test_missing_template(generate, root, tmp_path):
+    absent = tmp_path / "absent.toml"
+    path, number, reason = refusal(generate(root / "cells/gird_inv_2", template=absent))
+    assert path.name == "absent.toml"
+    assert number == 0
+    assert "cannot read" in reason
+
+
+# model and width pairing
+@pytest.mark.parametrize("case, line", [
+    ("pair_special_0355", 4),
+    ("pair_nfet_036", 4),
+    ("pair_nfet_0415", 4),
+    ("pair_special_042", 4),
+    ("pair_pfet_0415", 3),
+])
+def test_pairing_refused(generate, root, case, line):
+    path, number, reason = refusal(generate(root / CASES / case, settings=root / FLAT))
+    assert path.parts[-2:] == (case, f"{case}.spice")
+    assert number == line
+    assert "needs w" in reason
+
+
+@pytest.mark.parametrize("case", ["pair_special_036", "pair_special_0415", "pair_nfet_042",
+                                  "continued"])
+def test_accepted(generate, root, case):
+    report = check_written(generate(root / CASES / case, settings=root / FLAT), root)
+    assert report["transistors"] == 2
+
+
+# solver limits
+def test_rlimit_reached(generate, root):
+    run = generate(root / CASES / "tiny_rlimit")
+    assert run.returncode == 3, run.stderr
+    assert "girdgen: tiny_rlimit: stage width:" in run.stderr
+    assert "rlimit" in run.stderr
+    assert run.written == []
+
+
+def test_no_room(generate, root, tmp_path):
+    text, count = re.subn(r"(?m)^max_sites = \d+$", "max_sites = 2",
+                          (root / "template/gird.toml").read_text())
+    assert count == 1
+    template = tmp_path / "gird.toml"
+    template.write_text(text)
+
+    run = generate(root / "cells/gird_inv_2", template=template)
+    assert run.returncode == 3, run.stderr
+    assert "girdgen: gird_inv_2: stage width:" in run.stderr
+    assert "no layout" in run.stderr
+    assert run.written == []
+
+
+# library cells
+@pytest.fixture(scope="module")
+def inv2(generate, root):
+    return generate(root / "cells/gird_inv_2")
+
+
+def test_inv2_width(inv2, root):
+    report = check_written(inv2, root)
+    hand = tomllib.loads((root / "tests/cases/inv2_width.toml").read_text())
+    assert report["sites"] == hand["sites"]
+    assert report["transistors"] == 4
+
+
+def test_inv2_repeatable(inv2, generate, root):
+    again = generate(root / "cells/gird_inv_2")
+    assert again.returncode == 0, again.stderr
+    assert again.mag.read_bytes() == inv2.mag.read_bytes()
+
+
+@pytest.mark.parametrize("cell", ["gird_tap_1", "gird_fill_1"])
+def test_tap_and_fill(generate, root, cell):
+    report = check_written(generate(root / "cells" / cell), root)
+    settings = tomllib.loads((root / "cells" / cell / f"{cell}.toml").read_text())
+    assert report["sites"] == settings["sites"]
