@@ -71,6 +71,12 @@ def test_unknown_settings_key(generate, root, case, line):
     assert "unknown key" in reason
 
 
+def test_unknown_kit_cell(generate, root):
+    path, number, reason = refusal(generate(root / CASES / "unknown_kit_cell"))
+    assert path.name == "sky130_fd_sc_hd.lef"
+    assert "not in the kit's LEF" in reason
+
+
 @pytest.mark.parametrize("case, missing", [("no_toml", "no_toml.toml"),
                                            ("no_spice", "no_spice.spice")])
 def test_missing_cell_file(generate, root, case, missing):
@@ -144,6 +150,9 @@ def test_inv2_width(inv2, root):
     hand = tomllib.loads((root / "tests/cases/inv2_width.toml").read_text())
     assert report["sites"] == hand["sites"]
     assert report["transistors"] == 4
+    # the kit's inverter is 1.38 um wide in its LEF, three sites of 0.46
+    assert report["kit_sites"] == 3
+    assert report["area_um2"] == pytest.approx(4 * 0.46 * 5.44)
 
 
 def test_inv2_repeatable(inv2, generate, root):

@@ -34,6 +34,8 @@ run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 - Magic, ngspice and KLayout on `PATH`
 - Python 3.11, with pytest in `build/venv`
 
+Every package the plan names is served by this machine's registries, so none was replaced.
+
 ## Cells
 
 | cell | function | sites |
@@ -45,6 +47,9 @@ run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 A site is 0.46 um by 5.44 um. The width of `gird_inv_2` is the least that girdgen proves, and a test
 holds it to a hand count of 4 sites. Each cell also has a functional Verilog model beside its schematic
 (`cells/CELL/CELL.v`), which signoff's logic check simulates against the extracted transistors.
+girdgen proves the width only. Each net is routed as a tree of li1 and met1 whose leaves are its
+terminals and its pin, but the length of that tree is not minimised, so a route may take a longer
+path than it needs.
 
 ## Folders
 
