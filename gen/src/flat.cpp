@@ -102,8 +102,9 @@ private:
 
     const Device &dev(int d) const { return sub.devices[d]; }
     int row_of(int d) const { return dev(d).kind == Kind::N ? NROW : PROW; }
-    z3::expr left_is(int d, int n);
-    z3::expr right_is(int d, int n);
+    z3::expr side_is(int d, int n, bool right);
+    z3::expr left_is(int d, int n) { return side_is(d, n, false); }
+    z3::expr right_is(int d, int n) { return side_is(d, n, true); }
     std::vector<int> contact_tracks(int d) const;
 
     int add_node(Layer layer, int col, int track);
@@ -124,25 +125,15 @@ private:
     Layout draw(const z3::model &m);
 };
 
-z3::expr Flat::left_is(int d, int n) {
-    bool dr = net_index[dev(d).drain] == n, sr = net_index[dev(d).source] == n;
-    if (dr && sr)
+// the net on a device's left side is its drain unless the device is flipped
+z3::expr Flat::side_is(int d, int n, bool right) {
+    bool drain = net_index[dev(d).drain] == n, source = net_index[dev(d).source] == n;
+    if (drain && source)
         return tru();
-    if (dr)
-        return !F[d];
-    if (sr)
-        return F[d];
-    return fls();
-}
-
-z3::expr Flat::right_is(int d, int n) {
-    bool dr = net_index[dev(d).drain] == n, sr = net_index[dev(d).source] == n;
-    if (dr && sr)
-        return tru();
-    if (sr)
-        return !F[d];
-    if (dr)
-        return F[d];
+    if (drain)
+        return right ? F[d] : !F[d];
+    if (source)
+        return right ? !F[d] : F[d];
     return fls();
 }
 

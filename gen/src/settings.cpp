@@ -1,22 +1,15 @@
 #include "settings.hpp"
 
 #include <set>
-#include <toml++/toml.hpp>
 
 #include "error.hpp"
+#include "toml_file.hpp"
 
 namespace gird {
 
 Settings read_settings(const std::string &path) {
-    toml::table root;
-    try {
-        root = toml::parse_file(path);
-    } catch (const toml::parse_error &e) {
-        std::string what(e.description());
-        if (what.find("File could not be opened") != std::string::npos)
-            throw InputError(path, 0, "cannot read the settings");
-        throw InputError(path, (int)e.source().begin.line, what);
-    }
+    toml::table root = parse_toml(path, "settings");
+
 
     Settings s;
     s.path = path;

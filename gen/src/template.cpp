@@ -1,9 +1,9 @@
 #include "template.hpp"
 
 #include <cmath>
-#include <toml++/toml.hpp>
 
 #include "error.hpp"
+#include "toml_file.hpp"
 
 namespace gird {
 
@@ -76,15 +76,8 @@ struct Reader {
 }
 
 Template read_template(const std::string &path) {
-    toml::table root;
-    try {
-        root = toml::parse_file(path);
-    } catch (const toml::parse_error &e) {
-        std::string what(e.description());
-        if (what.find("File could not be opened") != std::string::npos)
-            throw InputError(path, 0, "cannot read the template");
-        throw InputError(path, (int)e.source().begin.line, what);
-    }
+    toml::table root = parse_toml(path, "template");
+
 
     Template t;
     t.path = path;
