@@ -13,6 +13,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAG := $(CELLS:%=build/mag/%.mag)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+TECH_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 
 # every goal but clean reaches the kit
 ifeq ($(PDK_ROOT),)
@@ -21,9 +22,9 @@ $(error PDK_ROOT is not set: export PDK_ROOT as the folder that holds sky130A)
 endif
 endif
 
-.PHONY: all deps girdgen gen views extract test promote signoff clean FORCE
+.PHONY: all deps girdgen gen views extract sampler test promote signoff clean FORCE
 
-all: gen views extract
+all: gen views extract sampler
 
 deps: build/deps.stamp
 
@@ -34,6 +35,8 @@ gen: $(MAG)
 views: $(GDS) $(LEF)
 
 extract: build/extract.stamp
+
+sampler: build/sampler/final.gds build/sampler/sampler.md
 
 # packages and the venv
 build/deps.stamp: scripts/install-deps.sh requirements.txt
@@ -74,6 +77,24 @@ build/extract.stamp: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 	done
 	touch $@
 
+# routed sampler block; openroad runs on one thread so the routes repeat
+build/sampler/final.odb build/sampler/final.def &: block/sampler.v block/sampler.tcl block/check_sampler.py $(LEF) lef/gird_site.lef signoff/gird.toml | build/deps.stamp
+	@mkdir -p build/sampler build/log
+	rm -f build/sampler/final.odb build/sampler/final.def
+	$(VENV_PYTHON) block/check_sampler.py --netlist block/sampler.v
+	openroad -exit -no_init -threads 1 block/sampler.tcl </dev/null >build/log/sampler.log 2>&1 \
+	  || { tail -n 40 build/log/sampler.log; exit 1; }
+	$(VENV_PYTHON) block/check_sampler.py --def build/sampler/final.def
+
+build/sampler/final.gds: build/sampler/final.def block/def2gds.py block/sky130.map $(GDS) $(LEF)
+	rm -f $@
+	klayout -b -r block/def2gds.py -rd def=build/sampler/final.def -rd map=block/sky130.map \
+	  -rd lefs="$(TECH_LEF) lef/gird_site.lef $(LEF)" -rd gds="$(GDS)" -rd out=$@
+
+build/sampler/sampler.md: build/sampler/final.def block/taps.py template/gird.toml $(MAG) | build/deps.stamp
+	$(VENV_PYTHON) block/taps.py --def build/sampler/final.def --mag build/mag \
+	  --template template/gird.toml --tap gird_tap_1 --out $@
+
 test: all build/deps.stamp
 	$(VENV_PYTHON) -m pytest -c pytest.ini
 
@@ -81,6 +102,7 @@ promote: all
 	mkdir -p mag lef
 	cp build/mag/*.mag mag/
 	cp build/lef/gird_*_?.lef lef/
+	cp build/sampler/sampler.md reports/sampler.md
 
 signoff: all
 	signoff run signoff/gird.toml
