@@ -1,0 +1,4 @@
+# one more row cell, whose Verilog model does not exist
+[library]
+cells = ["gird_inv_2", "gird_tap_1", "gird_fill_1", "gird_absent_1"]
+verilog = "cells/{cell}/{cell}.v"

@@ -1,0 +1,7 @@
+// cut off in the middle of an instance
+module gird_sampler (a, y);
+  input a;
+  output y;
+  wire n;
+  gird_inv_2 inv0 (.A(a), .Y(n));
+  gird_inv_2 inv1 (.A(n), .Y(
