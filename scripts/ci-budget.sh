@@ -27,7 +27,7 @@ rows=(
     "generate|generate every cell|8"
     "views_extract|views and extraction|3"
     "|characterise both corners|12"
-    "|routed sampler block|5"
+    "sampler|routed sampler block|5"
     "pytest|pytest|4"
     "signoff|signoff run|15"
     "|margin|8"
