@@ -62,8 +62,11 @@ Findings
      - high
      - ``gird_fill_1`` comes with the first cells. The sampler block is placed and routed by an OpenROAD
        Tcl script with no Liberty and no resizer, and every gap is filled.
-     - ``gird_fill_1`` exists from the first cells. The sampler block and signoff's routed check come in
-       step 2 (pending row ``gird:routed``).
+     - The sampler block (``block/sampler.v``, ``block/sampler.tcl``), built by ``make sampler`` with
+       every gap filled by ``gird_fill_1`` and taps at the template's pitch. signoff's routed check on
+       it (``signoff run signoff/gird.toml --only routed``) passed DRC in KLayout and Magic and LVS of
+       32 devices. ``tests/test_sampler.py`` holds the netlist and the routed DEF to every row cell, and
+       ``tests/test_taps.py`` the tap distances of ``reports/sampler.md``.
    * - DR6
      - The contact report read a hierarchical composed ``.mag``, found no li1 under a top-level mcon and
        passed a lone mcon. Objective 2 of a composed cell could never equal the measured margin figure.
@@ -115,10 +118,11 @@ Findings
      - The order of work is split into steps of about three hours, each landed green before the next.
      - The order of work in steps (*GIRD architecture*, Order of work).
 
-Second review
-=============
+Second round
+============
 
-Case 1 of a second review changes the circuits of the mux and the compressors.
+Two later readings, of the plan between the compressor steps and of a case filed with the project's
+issues (DR12), and a measurement of girdgen on static cells (DR13) added these findings.
 
 .. list-table::
    :header-rows: 1
@@ -129,13 +133,54 @@ Case 1 of a second review changes the circuits of the mux and the compressors.
      - severity
      - fix
      - covered by
-   * - 1
+   * - DR12
      - Bare transmission-gate outputs of the mux reach cell pins, so Liberty delays read far too fast
-       once cells chain. X3 to COUT to CIN to C passes four transmission gates in series, about 10 RC,
-       where STA adds up 4 RC.
+       once cells chain. Four such stages in series have an Elmore delay near 10 RC, where STA adds up
+       about 4 RC from four single-cell arcs.
      - high
      - ``gird_mux2_1`` drives Y, and the ``gird_cmp42`` cells drive C and COUT, through two inverters
        inside the cell. The bare mux is kept only as an inner module. Until these cells exist the rule
        stands in the reason of their pending row, and it goes into each cell's notes when it is drawn.
      - Not built yet. The case stands on the pending list as ``brief:review:mux_output_buffers``
-       (steps 4 and 5).
+       (steps 4 and 5), with the bench of four chained mux2 cells in step 4.
+   * - DR13
+     - Six-transistor static cells with mixed widths used 200 million rlimit without a width proof, and
+       a row full of devices of unequal widths had no placement at all.
+     - high
+     - Boolean commodity-flow connectivity, x from gap classes, symmetry breaking, objective bounds from
+       the netlist and width searched upward from a relaxation's bound. Neighbours of unequal widths
+       share diffusion with a notch, and rows may hold spare columns.
+     - Not built yet. The girdgen scaling repair, with the effort curve in ``reports/gen-effort.md``
+       (pending row ``brief:bench:solver_effort``).
+   * - DR14
+     - girdgen sets a port's direction from whether it touches diffusion, so the inputs of xnx2, mux2
+       and cmp42 become outputs in LEF and every net into them has two drivers in a block.
+     - high
+     - Directions come from the cell's Verilog model, and a port without one is bad input.
+     - Not built yet. The girdgen scaling repair, with a test that a pass-transistor input is an input
+       in the ``.mag`` and the LEF.
+   * - DR15
+     - The layout faults edit the built ``.mag``, but signoff judges the GDS that ``views.tcl`` wrote
+       before, so the fault is never seen.
+     - high
+     - A layout fault's build reruns ``views.tcl`` for its cell, and its test first shows that the
+       judged GDS carries the fault.
+     - Not built yet. The dropped-contact fault (step 3) and the swap fault (step 6), each with its
+       test (pending rows ``brief:fault:dropped_contact`` and ``brief:fault:cmp42_cin_x1_swap_*``).
+   * - DR16
+     - Binning the xnx2 pass nodes by the level they reach lets a node stuck at the wrong rail count as
+       a clean low, and a DC point of the node without feedback settles above the level of a finite
+       phase.
+     - high
+     - Nodes are binned by the value they should hold. The A = B = 1 level is a figure of its own,
+       compared with a transient of one pass nfet charging the extracted node.
+     - Not built yet. The swing bench and its hand check come with xnx2 in step 4 (pending row
+       ``brief:bench:xnx2_swing``).
+   * - DR17
+     - A compressor of 50 to 60 transistors needs 41 to 47 sites, beyond the 40-site cell limit, and
+       modules with met1 on every track leave nets between modules no track to cross them.
+     - high
+     - The cell limit is the tap pitch less the tap sites (62). Each module's flat solve keeps three
+       met1 tracks free, and a four-module composition is benchmarked before the first composed cell.
+     - Not built yet. The 62-site limit comes with the girdgen scaling repair and the composition
+       benchmark with composed mode (step 5). ``template/gird.toml`` still says 40.

@@ -9,9 +9,10 @@ writes Magic `.mag`.
 
 | command | what it does |
 |---|---|
-| `make` | installs missing packages and the Python venv, builds girdgen, generates every cell, writes GDS and LEF, runs the extraction and builds everything else that CI builds |
+| `make` | installs missing packages and the Python venv, builds girdgen, generates every cell, writes GDS and LEF, runs the extraction, routes the sampler block and builds everything else that CI builds |
+| `make sampler` | places and routes the sampler block and writes its GDS and tap report under `build/sampler/` |
 | `make test` | runs pytest, which runs the girdgen Catch2 tests too |
-| `make promote` | copies the built `.mag` and LEF views under `build/` to the committed `mag/` and `lef/` |
+| `make promote` | copies the built `.mag` and LEF views under `build/` to the committed `mag/` and `lef/`, and the sampler's tap report to `reports/sampler.md` |
 | `make signoff` | runs `signoff run signoff/gird.toml` on the built views |
 | `.ci/run` | the CI job: installs what it uses, runs `make`, `make test` and `signoff run` whole, prints the pending list and each stage's time |
 
@@ -31,7 +32,7 @@ run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 - toml++ (`libtomlplusplus-dev`)
 - Catch2 3 (`catch2`)
 - Boost headers, for Boost.Polygon
-- Magic, ngspice and KLayout on `PATH`
+- Magic, ngspice, KLayout, OpenROAD and Yosys on `PATH`
 - Python 3.11, with pytest in `build/venv`
 
 Every package the plan names is served by this machine's registries, so none was replaced.
@@ -51,6 +52,22 @@ girdgen proves the width only. Each net is routed as a tree of li1 and met1 whos
 terminals and its pin, but the length of that tree is not minimised, so a route may take a longer
 path than it needs.
 
+## Sampler block
+
+The sampler block (`block/sampler.v`) instantiates every row cell with signal ports in chains, so that
+signoff's routed check sees each cell placed, routed and abutted in a real block. `block/sampler.tcl`
+runs it through OpenROAD without Liberty or resizer. The floorplan has four rows of 128 sites on the
+`gird` site, flipped in pairs so that neighbouring rows share a rail. `gird_tap_1` is placed along
+every row at the 64-site pitch that *GIRD template* (Tap pitch) derives, and every gap is filled with
+`gird_fill_1`. The met1 rails are 0.62 um wide, as in the cells, with met4 straps and pins. The routed
+DEF is turned into GDS by KLayout (`block/def2gds.py`), with the cells' own GDS in place of their LEF
+abstracts.
+
+`block/check_sampler.py` holds the netlist and the routed DEF to every row cell named in
+`signoff/gird.toml`, at least twice each. The tap and the fill have no signal ports, so they are
+counted in the DEF only. `block/taps.py` writes `reports/sampler.md` with the die, the cell counts and
+the largest distance from any diffusion to a tie of its own kind, beside the 15 um of LU.2 and LU.3.
+
 ## Folders
 
 | folder | contents |
@@ -64,7 +81,7 @@ path than it needs.
 | `tests/` | pytest cases, inputs written here in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 | `benches/` | ngspice testbenches that signoff runs |
 | `studies/` | studies of the circuits and the schedule |
-| `block/` | the routed blocks |
+| `block/` | the sampler netlist and its OpenROAD script, the DEF to GDS step, the netlist check and the tap report |
 | `reports/` | short generated reports |
 | `doc/` | the reference documents *GIRD template* and *Design review of the GIRD plan*, and datasheets in `doc/cells/` |
 | `.ci/` | the CI job |
