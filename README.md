@@ -67,6 +67,10 @@ abstracts.
 `signoff/gird.toml`, at least twice each. The tap and the fill have no signal ports, so they are
 counted in the DEF only. `block/taps.py` writes `reports/sampler.md` with the die, the cell counts and
 the largest distance from any diffusion to a tie of its own kind, beside the 15 um of LU.2 and LU.3.
+In the run of `make sampler` that wrote the committed report, the worst n diffusion point lies in
+`inv1_0`, 14.370 um along x and 1.485 um along y from the nearest substrate tie contact, and
+sqrt(14.370^2 + 1.485^2) = sqrt(208.702) = 14.447 um, as the report gives. The method is held to a hand
+calculation on a small case in `tests/cases/taps/hand/`.
 
 ## Folders
 
