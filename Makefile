@@ -78,11 +78,11 @@ build/extract.stamp: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 	touch $@
 
 # routed sampler block; openroad runs on one thread so the routes repeat
-build/sampler/final.odb build/sampler/final.def &: block/sampler.v block/sampler.tcl block/check_sampler.py $(LEF) lef/gird_site.lef signoff/gird.toml | build/deps.stamp
+build/sampler/final.odb build/sampler/final.def &: block/sampler.v block/sampler.tcl block/check_sampler.py block/taps.py $(LEF) lef/gird_site.lef signoff/gird.toml | build/deps.stamp
 	@mkdir -p build/sampler build/log
 	rm -f build/sampler/final.odb build/sampler/final.def
 	$(VENV_PYTHON) block/check_sampler.py --netlist block/sampler.v
-	openroad -exit -no_init -threads 1 block/sampler.tcl </dev/null >build/log/sampler.log 2>&1 \
+	GIRD_LEFS="$(LEF)" openroad -exit -no_init -threads 1 block/sampler.tcl </dev/null >build/log/sampler.log 2>&1 \
 	  || { tail -n 40 build/log/sampler.log; exit 1; }
 	$(VENV_PYTHON) block/check_sampler.py --def build/sampler/final.def
 

@@ -5,7 +5,6 @@ Exit 0 when it does, 1 when it does not, 2 when an input can't be read.
 
 import argparse
 import json
-import re
 import shutil
 import subprocess
 import sys
@@ -13,6 +12,8 @@ import tempfile
 import tomllib
 from collections import Counter, defaultdict
 from pathlib import Path
+
+import taps
 
 LEAST_USES = 2
 
@@ -139,17 +140,11 @@ def check_netlist(netlist, config_path):
 def check_def(def_path, config_path):
     models = library(config_path)
     try:
-        text = Path(def_path).read_text()
-    except OSError as error:
-        raise BadInput(f"{def_path}: cannot read it ({error.strerror})")
-    section = re.search(r"^COMPONENTS (\d+) ;(.*?)^END COMPONENTS", text, re.M | re.S)
-    if "END DESIGN" not in text or not section:
-        raise BadInput(f"{def_path}: cut off, or no COMPONENTS section")
-    entries = [entry.split() for entry in section[2].split(";") if entry.strip()]
-    if len(entries) != int(section[1]) or any(len(entry) < 3 or entry[0] != "-" for entry in entries):
-        raise BadInput(f"{def_path}: COMPONENTS holds {len(entries)} readable entries, not {section[1]}")
+        design = taps.Design(def_path)
+    except taps.BadInput as error:
+        raise BadInput(str(error))
 
-    uses = Counter(entry[2] for entry in entries)
+    uses = Counter(cell.master for cell in design.components)
     problems = [f"{cell} is placed {uses[cell]} times, fewer than {LEAST_USES}"
                 for cell in sorted(models) if uses[cell] < LEAST_USES]
     problems += [f"{cell} is placed but is not a row cell of the library" for cell in sorted(set(uses) - set(models))]

@@ -1,4 +1,4 @@
-# sampler block on the gird site: openroad -exit -no_init -threads 1 block/sampler.tcl (make sampler)
+# sampler block on the gird site: GIRD_LEFS=... openroad -exit -no_init -threads 1 block/sampler.tcl (make sampler)
 
 set pdk $::env(PDK_ROOT)/sky130A
 set out build/sampler
@@ -7,7 +7,11 @@ file mkdir $out
 # views
 read_lef $pdk/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 read_lef lef/gird_site.lef
-foreach lef [lsort [glob build/lef/gird_*.lef]] {
+# the cells' LEF files come from the Makefile, so a stale one under build/lef is never read
+if {![info exists ::env(GIRD_LEFS)] || $::env(GIRD_LEFS) eq ""} {
+    error "GIRD_LEFS is not set: run make sampler"
+}
+foreach lef $::env(GIRD_LEFS) {
     read_lef $lef
 }
 read_verilog block/sampler.v
