@@ -52,7 +52,7 @@ $(GIRDGEN): build/girdgen/CMakeCache.txt FORCE
 	MAKEFLAGS= cmake --build build/girdgen -j$(NPROC)
 
 # layouts
-build/mag/%.mag build/gen/%.json: cells/$$*/$$*.spice cells/$$*/$$*.toml template/gird.toml $(GIRDGEN)
+build/mag/%.mag build/gen/%.json: cells/$$*/$$*.spice cells/$$*/$$*.toml cells/$$*/$$*.v template/gird.toml $(GIRDGEN)
 	@mkdir -p build/mag build/gen
 	rm -f build/mag/$*.mag build/gen/$*.json
 	$(GIRDGEN) --template template/gird.toml --cell $* --cells cells --out build/mag --report build/gen

@@ -33,7 +33,7 @@ Site
      - 16 tracks of 0.34, twice the unithd height
    * - cell width
      - a whole number of sites
-     - at most 40 sites (``max_sites``)
+     - at most 62 sites (``max_sites``), the tap pitch of 64 sites less the two sites of the tap
 
 Tracks and pins
 ===============
@@ -411,3 +411,6 @@ P <= sqrt(15^2 - 1.485^2) / 0.23 = 64.9.
 The tap pitch is 64 sites, 29.44 um, between tap centres. The routed sampler block uses it to place
 ``gird_tap_1`` along every row, and the taps nearest the ends of a row must stand within half the pitch
 (32 sites) of those ends. Every diffusion of a logic cell then lies within 15 of a tie of its own well.
+
+The cell width limit (``max_sites``) follows from the pitch, so that any cell fits in a row between two
+neighbouring taps. girdgen draws no wider cell and stops with exit status 3 instead.

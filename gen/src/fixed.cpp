@@ -19,6 +19,15 @@ void add_port_label(Layout &l, const Subckt &s, const std::string &net, const st
     l.labels.push_back(label);
 }
 
+std::string port_class(const Subckt &s, const std::string &port) {
+    auto it = s.directions.find(port);
+    if (it == s.directions.end())
+        throw InputError(s.file, s.line, "port " + port + " has no direction in the cell's Verilog model");
+    if (it->second == "inout")
+        return "bidirectional";
+    return it->second;
+}
+
 static bool has_port(const Subckt &s, const std::string &p) {
     return std::find(s.ports.begin(), s.ports.end(), p) != s.ports.end();
 }
@@ -58,6 +67,10 @@ void draw_frame(Layout &l, const Template &t, const Subckt &s, bool implants) {
 CellResult generate_fixed(const Subckt &s, const Settings &settings, const Template &t) {
     if (!s.devices.empty())
         throw InputError(s.file, s.devices.front().line, "a " + settings.mode + " cell holds no devices");
+    if (settings.sites > t.max_sites)
+        throw SolveError("width", std::to_string(settings.sites) + " sites exceed the cell limit of " +
+                                      std::to_string(t.max_sites) + " sites");
+
     CellResult r;
     r.sites = settings.sites;
     Layout &l = r.layout;

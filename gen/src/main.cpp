@@ -8,6 +8,7 @@
 #include "error.hpp"
 #include "mag.hpp"
 #include "report.hpp"
+#include "verilog.hpp"
 
 #include <z3++.h>
 
@@ -67,6 +68,7 @@ int main(int argc, char **argv) {
         fs::path dir = fs::path(cells) / cell;
         Settings settings = read_settings((dir / (cell + ".toml")).string());
         Subckt sub = read_subckt((dir / (cell + ".spice")).string(), cell, t);
+        read_directions((dir / (cell + ".v")).string(), sub);
 
         KitSize kit;
         if (!settings.kit_cell.empty()) {

@@ -1,4 +1,5 @@
 #pragma once
+#include <map>
 #include <string>
 #include <vector>
 
@@ -23,6 +24,7 @@ struct Subckt {
     int line = 0;
     std::vector<std::string> ports;
     std::vector<Device> devices;
+    std::map<std::string, std::string> directions;   // port -> input, output or inout, from the Verilog model
 };
 
 // reads the one .subckt of a cell; throws InputError with the file and line

@@ -2,4 +2,5 @@ mode = "flat"
 kit_cell = "sky130_fd_sc_hd__inv_2"
 
 [rlimit]
+placement = 2000000
 width = 40000000

@@ -1,0 +1,6 @@
+# nand55: written by make_case.py beside it
+mode = "flat"
+
+[rlimit]
+placement = 1000000
+width = 1000000

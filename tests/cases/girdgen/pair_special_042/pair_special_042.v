@@ -1,0 +1,7 @@
+module pair_special_042 (A, Y, VGND, VNB, VPB, VPWR);
+  input A;
+  output Y;
+  inout VGND, VNB, VPB, VPWR;
+
+  assign Y = ~A;
+endmodule

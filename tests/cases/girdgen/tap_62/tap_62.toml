@@ -1,0 +1,3 @@
+mode = "tap"
+sites = 62
+kit_cell = "sky130_fd_sc_hd__tapvpwrvgnd_1"

@@ -1,0 +1,3 @@
+module tap_62 (VGND, VPWR);
+  inout VGND, VPWR;
+endmodule

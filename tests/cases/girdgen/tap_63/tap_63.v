@@ -1,0 +1,3 @@
+module tap_63 (VGND, VPWR);
+  inout VGND, VPWR;
+endmodule

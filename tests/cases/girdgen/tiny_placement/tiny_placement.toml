@@ -1,0 +1,5 @@
+mode = "flat"
+
+[rlimit]
+placement = 100
+width = 40000000
