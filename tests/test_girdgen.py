@@ -78,12 +78,20 @@ def test_unknown_kit_cell(generate, root):
 
 
 @pytest.mark.parametrize("case, missing", [("no_toml", "no_toml.toml"),
-                                           ("no_spice", "no_spice.spice")])
+                                           ("no_spice", "no_spice.spice"),
+                                           ("no_verilog", "no_verilog.v")])
 def test_missing_cell_file(generate, root, case, missing):
     path, number, reason = refusal(generate(root / CASES / case))
     assert path.parts[-2:] == (case, missing)
     assert number == 0
     assert "cannot read" in reason
+
+
+def test_undeclared_port(generate, root):
+    path, number, reason = refusal(generate(root / CASES / "undeclared_port"))
+    assert path.parts[-2:] == ("undeclared_port", "undeclared_port.v")
+    assert number == 2
+    assert reason == "port VNB of the schematic has no direction in the Verilog model"
 
 
 def test_missing_template(generate, root, tmp_path):
@@ -134,8 +142,37 @@ def test_no_room(generate, root, tmp_path):
 
     run = generate(root / "cells/gird_inv_2", template=template)
     assert run.returncode == 3, run.stderr
-    assert "girdgen: gird_inv_2: stage width:" in run.stderr
-    assert "no layout" in run.stderr
+    assert "girdgen: gird_inv_2: stage placement:" in run.stderr
+    assert "at least 4 sites, beyond the cell limit of 2 sites" in run.stderr
+    assert run.written == []
+
+
+def test_placement_rlimit_reached(generate, root):
+    run = generate(root / CASES / "tiny_placement")
+    assert run.returncode == 3, run.stderr
+    assert "girdgen: tiny_placement: stage placement: rlimit 100 reached" in run.stderr
+    assert run.written == []
+
+
+def test_flat_cell_one_site_past_the_limit(generate, root):
+    # 55 columns need 2 x 0.31 + 55 x 0.49 + 54 x 0.02 = 28.65 um, 62.3 sites
+    run = generate(root / CASES / "nand55")
+    assert run.returncode == 3, run.stderr
+    assert run.stderr.strip() == ("girdgen: nand55: stage placement: the devices need at least 63 sites, "
+                                  "beyond the cell limit of 62 sites")
+    assert run.written == []
+
+
+# cell limit of 62 sites
+def test_tap_at_cell_limit(generate, root):
+    report = check_written(generate(root / CASES / "tap_62"), root)
+    assert report["sites"] == 62
+
+
+def test_tap_over_cell_limit(generate, root):
+    run = generate(root / CASES / "tap_63")
+    assert run.returncode == 3, run.stderr
+    assert run.stderr.strip() == "girdgen: tap_63: stage width: 63 sites exceed the cell limit of 62 sites"
     assert run.written == []
 
 
@@ -147,6 +184,8 @@ def inv2(generate, root):
 
 def test_inv2_width(inv2, root):
     report = check_written(inv2, root)
+    for stage in report["stages"]:
+        assert stage["rlimit"] >= 2 * stage["rlimit_used"], stage
     hand = tomllib.loads((root / "tests/cases/inv2_width.toml").read_text())
     assert report["sites"] == hand["sites"]
     assert report["transistors"] == 4
@@ -166,3 +205,17 @@ def test_tap_and_fill(generate, root, cell):
     report = check_written(generate(root / "cells" / cell), root)
     settings = tomllib.loads((root / "cells" / cell / f"{cell}.toml").read_text())
     assert report["sites"] == settings["sites"]
+
+
+# least widths worked by hand in tests/cases/gen/hand_widths.toml
+HAND = tomllib.loads((Path(__file__).parent / "cases/gen/hand_widths.toml").read_text())
+
+
+@pytest.mark.parametrize("case", sorted(HAND))
+def test_hand_width(generate, root, case):
+    report = check_written(generate(root / "tests/cases/gen" / case), root)
+    hand = HAND[case]
+    assert report["transistors"] == hand["transistors"]
+    assert report["sites"] >= hand.get("bound", hand.get("sites"))
+    if "sites" in hand:
+        assert report["sites"] == hand["sites"]

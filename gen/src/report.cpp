@@ -80,7 +80,14 @@ std::string report_json(const CellResult &r, const Template &t, const Settings &
         o << (i ? ",\n" : "\n") << "    {\"name\": " << quote(st.name) << ", \"rlimit\": " << st.rlimit
           << ", \"rlimit_used\": " << st.used << ", \"result\": " << quote(st.result) << ", \"value\": " << st.value << "}";
     }
-    o << (r.stages.empty() ? "]\n" : "\n  ]\n");
+    o << (r.stages.empty() ? "],\n" : "\n  ],\n");
+    o << "  \"checks\": [";
+    for (size_t i = 0; i < r.checks.size(); ++i) {
+        const auto &c = r.checks[i];
+        o << (i ? ",\n" : "\n") << "    {\"stage\": " << quote(c.stage) << ", \"sites\": " << c.sites
+          << ", \"answer\": " << quote(c.answer) << ", \"rlimit_used\": " << c.used << "}";
+    }
+    o << (r.checks.empty() ? "]\n" : "\n  ]\n");
     o << "}\n";
     return o.str();
 }

@@ -14,7 +14,7 @@ Settings read_settings(const std::string &path) {
     Settings s;
     s.path = path;
     auto line = [](const toml::node &n) { return (int)n.source().begin.line; };
-    static const std::set<std::string> stages = {"width"};
+    static const std::set<std::string> stages = {"placement", "width"};
 
     for (const auto &[key, value] : root) {
         std::string k(key.str());
@@ -23,11 +23,11 @@ Settings read_settings(const std::string &path) {
             if (!v || (*v != "flat" && *v != "tap" && *v != "fill"))
                 throw InputError(path, line(value), "mode must be flat, tap or fill");
             s.mode = *v;
-        } else if (k == "sites" || k == "extra_slots") {
+        } else if (k == "sites") {
             auto v = value.value_exact<int64_t>();
             if (!v || *v < 0 || *v > 1000)
                 throw InputError(path, line(value), "bad number for " + k);
-            (k == "sites" ? s.sites : s.extra_slots) = (int)*v;
+            s.sites = (int)*v;
         } else if (k == "kit_cell") {
             auto v = value.value_exact<std::string>();
             if (!v)
@@ -55,7 +55,7 @@ Settings read_settings(const std::string &path) {
     if ((s.mode == "tap" || s.mode == "fill") && s.sites < 1)
         throw InputError(path, 0, "a " + s.mode + " cell needs sites");
     if (s.mode == "flat")
-        for (const char *stage : {"width"})
+        for (const char *stage : {"placement", "width"})
             if (!s.rlimit.count(stage))
                 throw InputError(path, 0, std::string("rlimit.") + stage + " is missing");
     return s;

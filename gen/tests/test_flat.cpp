@@ -3,16 +3,20 @@
 #include <set>
 
 #include "cell.hpp"
+#include "flat.hpp"
 #include "common.hpp"
 #include "error.hpp"
 #include "settings.hpp"
+#include "verilog.hpp"
 
-static gird::CellResult inverter(long rlimit, int max_sites = 40) {
+static gird::CellResult inverter(long rlimit, int max_sites = 62) {
     auto t = project_template();
     t.max_sites = max_sites;
     auto sub = gird::read_subckt(source_dir() + "/cells/gird_inv_2/gird_inv_2.spice", "gird_inv_2", t);
+    gird::read_directions(source_dir() + "/cells/gird_inv_2/gird_inv_2.v", sub);
     gird::Settings s;
     s.mode = "flat";
+    s.rlimit["placement"] = 2000000;
     s.rlimit["width"] = rlimit;
     return gird::generate_flat(sub, s, t);
 }
@@ -20,10 +24,59 @@ static gird::CellResult inverter(long rlimit, int max_sites = 40) {
 TEST_CASE("gird_inv_2 solves to its proven width") {
     auto r = inverter(40000000);
     CHECK(r.sites == 4);
-    REQUIRE(r.stages.size() == 1);
-    CHECK(r.stages[0].result == "optimal");
-    CHECK(r.stages[0].used > 0);
-    CHECK(r.stages[0].used <= r.stages[0].rlimit);
+    REQUIRE(r.stages.size() == 2);
+    for (const auto &stage : r.stages) {
+        CHECK(stage.result == "optimal");
+        CHECK(stage.used > 0);
+        CHECK(stage.used <= stage.rlimit);
+        CHECK(stage.value == 4);
+    }
+    REQUIRE(!r.checks.empty());
+    CHECK(r.checks.back().answer == "sat");
+}
+
+TEST_CASE("step distances follow the template's rules") {
+    auto d = gird::flat::distances(project_template());
+    CHECK(d.edge == 62);
+    CHECK(d.gate_pitch == 102);
+    CHECK(d.notch_offset == 71);
+    CHECK(d.notch_pitch == 107);
+    CHECK(d.gap_break == 118);
+    CHECK(d.li1_pitch == 74);
+    CHECK(d.pin_step == 60);
+    CHECK(d.steps == std::vector<long>{49, 51, 53, 54, 58, 59, 60, 69, 74});
+}
+
+TEST_CASE("width bound and columns by hand") {
+    auto t = project_template();
+    auto sub = gird::read_subckt(source_dir() + "/cells/gird_inv_2/gird_inv_2.spice", "gird_inv_2", t);
+    gird::Settings s;
+    gird::flat::Model model(sub, s, t, 2);
+    model.classify_nets();
+    // 2 x 62 + 4 x 49 + 4 = 324 units (1.62 um), more than 3 sites
+    CHECK(model.lower_bound() == 4);
+    CHECK(model.columns_within(3) == 1);
+    CHECK(model.columns_within(4) == 2);
+    CHECK(model.columns_within(5) == 3);
+}
+
+TEST_CASE("port labels stand on pin columns and tracks") {
+    auto r = inverter(40000000);
+    auto t = project_template();
+    int ports = 0;
+    for (const auto &label : r.layout.labels) {
+        if (label.port == 0 || label.layer != "locali")
+            continue;
+        ++ports;
+        long x = (label.box.x1 + label.box.x2) / 2, y = (label.box.y1 + label.box.y2) / 2;
+        CHECK((x - t.column_offset) % t.column_pitch == 0);
+        CHECK((y - t.track_offset) % t.track_pitch == 0);
+        bool covered = false;
+        for (const auto &piece : r.layout.layers["locali"])
+            covered = covered || (piece.x1 <= label.box.x1 && label.box.x2 <= piece.x2 && piece.y1 <= label.box.y1 && label.box.y2 <= piece.y2);
+        CHECK(covered);
+    }
+    CHECK(ports == 2);
 }
 
 TEST_CASE("no two mcons stand on vertically adjacent tracks", "[dr9]") {

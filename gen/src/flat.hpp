@@ -1,0 +1,172 @@
+#pragma once
+#include <map>
+#include <string>
+#include <tuple>
+#include <vector>
+
+#include <z3++.h>
+
+#include "cell.hpp"
+
+namespace gird::flat {
+
+enum Row { NROW = 0, PROW = 1 };
+enum Layer { LI1 = 0, MET1 = 1, MCON = 2, RAIL = 3 };
+enum class Side { GATE, DRAIN, SOURCE };
+
+struct NetInfo {
+    std::string name;
+    bool port = false;
+    bool routed = true;     // VPB and VNB are wells, not wires
+    int gates = 0;
+    int diffusions = 0;
+    bool internal2 = false; // two diffusion terminals, no gate, not a port
+};
+
+struct Node {
+    Layer layer;
+    int col;      // x-order column: even for gaps, odd for gates
+    int track;
+};
+
+struct Edge {
+    Layer layer;
+    int a, b;     // node ids
+};
+
+// a terminal that a net's wires must reach
+struct Slot {
+    int device;
+    Side side;
+};
+
+// a pin: a horizontal li1 run on one track, long enough to hold a pin column
+struct Run {
+    int track;
+    int col;      // the run covers col to col + steps
+    int steps;    // 1 or 2
+    z3::expr chosen;
+};
+
+// one direction of an edge in one commodity's flow
+struct Step {
+    z3::expr flow;
+    int from, to, edge;
+};
+
+// distances in 5 nm units, from the template's rules
+struct Distances {
+    long cut = 0;          // half a contact
+    long edge = 0;         // cell edge to the outer gap centre
+    long gate_pitch = 0;   // gate to gate
+    long notch_pitch = 0;  // gate to gate across a notch
+    long notch_offset = 0; // wide gate centre to the notch
+    long gap_break = 0;    // gap to gap across a skipped gate
+    long li1_pitch = 0;
+    long pin_step = 0;     // a one-step run at least this long holds a pin column
+    std::vector<long> steps;   // the distances a step between neighbouring columns may take
+};
+
+Distances distances(const Template &t);
+
+class Model {
+public:
+    Model(const Subckt &s, const Settings &settings, const Template &t, int columns);
+
+    const Subckt &sub;
+    const Settings &set;
+    const Template &tpl;
+    Distances dist;
+    int S = 0;   // gate columns
+    int K = 0;   // x-order columns
+
+    z3::context ctx;
+    z3::solver relax;   // placement alone
+    z3::solver joint;   // placement and routing
+
+    std::vector<NetInfo> nets;
+    std::map<std::string, int> net_index;
+    std::vector<int> routed;
+    int vgnd = -1, vpwr = -1;
+    std::vector<int> devices[2];
+
+    // placement
+    std::vector<std::vector<z3::expr>> A;            // device, column
+    std::vector<z3::expr> F;                         // device flipped: drain on the right
+    std::vector<z3::expr> occ[2];                    // row, column
+    std::vector<z3::expr> used;                      // column holds a device in either row
+    std::vector<z3::expr> contact[2];                // row, gap
+    std::vector<std::vector<z3::expr>> strip[2];     // row, gap, index into the row's contact tracks
+    std::vector<std::vector<z3::expr>> gap_net[2];   // row, gap, net
+    std::vector<std::vector<z3::expr>> gate_net;     // column, net
+    std::vector<std::vector<z3::expr>> level;        // step, level: the step is at least steps[level]
+
+    // routing
+    std::vector<Node> nodes;
+    std::vector<Edge> edges;
+    std::map<std::tuple<int, int, int>, int> node_at;   // layer, col, track
+    std::vector<std::vector<int>> incident;
+    std::map<int, std::vector<z3::expr>> UN, UE;        // net -> node or edge in use
+    std::map<int, std::vector<z3::expr>> forced_node, forced_edge;
+    std::map<int, std::vector<Run>> runs;
+    std::map<int, std::vector<std::vector<Step>>> paths;   // net, commodity: flow steps
+    std::map<int, std::map<int, z3::expr>> starts;          // net: root node conditions
+
+    void classify_nets();
+    void build();
+    z3::expr width_within(int sites);
+    int lower_bound() const;
+    int columns_within(int sites) const;
+    Layout draw(const z3::model &m, int sites);
+    std::vector<z3::expr> loose_pins(const z3::model &m);
+    std::vector<std::vector<bool>> traced(const z3::model &m, std::vector<bool> &edges_kept, int net);
+
+    // helpers
+    z3::expr tru() { return ctx.bool_val(true); }
+    z3::expr fls() { return ctx.bool_val(false); }
+    z3::expr any(const std::vector<z3::expr> &v);
+    z3::expr all(const std::vector<z3::expr> &v);
+    z3::expr bool_var(const std::string &name) { return ctx.bool_const(name.c_str()); }
+    z3::expr_vector stated{ctx};   // every constraint of the joint problem, to check its model
+    void add_place(const z3::expr &e) {
+        relax.add(e);
+        joint.add(e);
+        stated.push_back(e);
+    }
+    void add_route(const z3::expr &e) {
+        joint.add(e);
+        stated.push_back(e);
+    }
+
+    const Device &dev(int d) const { return sub.devices[d]; }
+    int row_of(int d) const { return dev(d).kind == Kind::N ? NROW : PROW; }
+    bool is_gap(int col) const { return col % 2 == 0; }
+    std::vector<int> contact_tracks(int d) const;
+    const std::vector<int> &row_tracks(int r) const { return r == NROW ? tpl.n_contact_tracks : tpl.p_contact_tracks; }
+    int net_of(int d, Side side) const;
+    z3::expr side_at(int d, Side side, int gap);
+    z3::expr at_least(int step, long distance);
+    z3::expr pair_at_least(int first, int second, long distance);
+
+    int add_node(Layer layer, int col, int track);
+    int node(Layer layer, int col, int track) const { return node_at.at({layer, col, track}); }
+    bool has_node(Layer layer, int col, int track) const { return node_at.count({layer, col, track}) > 0; }
+    int add_edge(Layer layer, int a, int b);
+    int find_edge(int a, int b) const;
+    z3::expr present(int v);
+    z3::expr edge_present(int e);
+
+private:
+    void place();
+    void space();
+    void derive();
+    void build_grid();
+    void route();
+    void pins();
+    void connect();
+};
+
+long value_of(const z3::model &m, const z3::expr &e);
+bool truth(const z3::model &m, const z3::expr &e);
+
+}

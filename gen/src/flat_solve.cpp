@@ -1,0 +1,138 @@
+#include <algorithm>
+#include <memory>
+
+#include "error.hpp"
+#include "flat.hpp"
+
+namespace gird {
+
+std::string z3_version() {
+    unsigned major, minor, build, revision;
+    Z3_get_version(&major, &minor, &build, &revision);
+    return std::to_string(major) + "." + std::to_string(minor) + "." + std::to_string(build);
+}
+
+namespace {
+
+struct Budget {
+    std::string stage;
+    long given = 0;
+    long used = 0;
+};
+
+// z3 counts resources per context, and a solver reports the count only after its first check
+long rlimit_count(z3::solver &solver, long last) {
+    auto st = solver.statistics();
+    for (unsigned i = 0; i < st.size(); ++i)
+        if (st.key(i) == "rlimit count")
+            return st.is_uint(i) ? (long)st.uint_value(i) : (long)st.double_value(i);
+    return last;
+}
+
+z3::check_result check(z3::context &ctx, z3::solver &solver, const z3::expr &assumption, int sites, Budget &budget, long &count,
+                       std::vector<CheckReport> &checks) {
+    if (budget.used >= budget.given)
+        throw SolveError(budget.stage, "rlimit " + std::to_string(budget.given) + " reached before the optimum was proven");
+    z3::params limit(ctx);
+    limit.set("rlimit", (unsigned)std::min<long>(budget.given - budget.used, 4000000000L));
+    solver.set(limit);
+    long before = count;
+    z3::expr_vector assumptions(ctx);
+    assumptions.push_back(assumption);
+    auto answer = solver.check(assumptions);
+    long after = rlimit_count(solver, -1);
+    if (after < before)
+        throw SolveError(budget.stage, "z3 reported no rlimit count");
+    count = after;
+    checks.push_back({budget.stage, sites, answer == z3::sat ? "sat" : answer == z3::unsat ? "unsat" : "unknown", after - before});
+    budget.used += std::max(0L, after - before);
+    if (answer == z3::unknown) {
+        std::string why = solver.reason_unknown();
+        if (why.find("resource") != std::string::npos || why.find("canceled") != std::string::npos ||
+            budget.used >= budget.given)
+            throw SolveError(budget.stage, "rlimit " + std::to_string(budget.given) + " reached (z3: " + why + ")");
+        throw SolveError(budget.stage, "z3 answered unknown (" + why + ")");
+    }
+    return answer;
+}
+
+}
+
+// width is searched upward from the placement bound, so the first width with a routed layout is
+// the least; the joint problem answers unsat only where placement fits and routing does not
+CellResult generate_flat(const Subckt &s, const Settings &settings, const Template &t) {
+    check_ports(s, {"VGND", "VNB", "VPB", "VPWR"});
+    if (s.devices.empty())
+        throw InputError(s.file, s.line, "a flat cell needs devices");
+
+    z3::set_param("sat.random_seed", 0);
+    z3::set_param("smt.random_seed", 0);
+    z3::set_param("parallel.enable", false);
+
+    Budget placement{"placement", settings.rlimit.at("placement")};
+    Budget width{"width", settings.rlimit.at("width")};
+
+    int rows = 0;
+    for (Kind kind : {Kind::N, Kind::P})
+        rows = std::max(rows, (int)std::count_if(s.devices.begin(), s.devices.end(), [&](const Device &d) { return d.kind == kind; }));
+
+    // each width gets a model with as many columns as that width can hold, so no narrower layout
+    // escapes the proof
+    flat::Model first(s, settings, t, rows);
+    first.classify_nets();
+    int bound = first.lower_bound();
+    if (bound > t.max_sites)
+        throw SolveError("placement", "the devices need at least " + std::to_string(bound) +
+                                          " sites, beyond the cell limit of " + std::to_string(t.max_sites) + " sites");
+    int relaxed = 0;
+    std::vector<CheckReport> checks;
+    for (int sites = bound; sites <= t.max_sites; ++sites) {
+        int columns = first.columns_within(sites);
+        if (columns < rows)
+            continue;
+        flat::Model model(s, settings, t, columns);
+        model.classify_nets();
+        model.build();
+        z3::expr within = model.width_within(sites);
+        long count = 0;
+        if (!relaxed) {
+            if (check(model.ctx, model.relax, within, sites, placement, count, checks) == z3::unsat)
+                continue;
+            relaxed = sites;
+        }
+        bool routed = check(model.ctx, model.joint, within, sites, width, count, checks) == z3::sat;
+        while (routed) {
+            auto cuts = model.loose_pins(model.joint.get_model());
+            if (cuts.empty())
+                break;
+            for (auto &cut : cuts)
+                model.add_route(cut);
+            routed = check(model.ctx, model.joint, within, sites, width, count, checks) == z3::sat;
+        }
+        if (!routed)
+            continue;
+
+        CellResult result;
+        // z3's model is checked against every constraint before it is drawn
+        z3::model found = model.joint.get_model();
+        int broken = 0;
+        for (unsigned i = 0; i < model.stated.size(); ++i)
+            if (!found.eval(model.stated[i], true).is_true())
+                ++broken;
+        if (broken || !found.eval(within, true).is_true())
+            throw SolveError("width", "z3 returned a layout that breaks " + std::to_string(broken) + " constraints");
+
+        result.layout = model.draw(found, sites);
+        result.sites = sites;
+        result.transistors = (int)s.devices.size();
+        result.stages.push_back({"placement", placement.given, placement.used, "optimal", relaxed});
+        result.stages.push_back({"width", width.given, width.used, "optimal", sites});
+        result.checks = checks;
+        return result;
+    }
+    if (!relaxed)
+        throw SolveError("placement", "no placement fits in " + std::to_string(t.max_sites) + " sites");
+    throw SolveError("width", "no layout fits in " + std::to_string(t.max_sites) + " sites");
+}
+
+}
