@@ -1,0 +1,499 @@
+#!/usr/bin/env python3
+import argparse
+import hashlib
+import json
+import os
+import re
+import shlex
+import shutil
+import signal
+import subprocess
+import sys
+import tempfile
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases/gen"
+LIBRARY = ["gird_inv_2", "gird_tap_1", "gird_fill_1"]
+MODELS = ("foundation", "new")
+LEAST_HEADROOM = 2.0
+PROVEN = "optimal"
+
+# settings of the foundation girdgen, which refuses any other key
+FOUNDATION_KEYS = {"mode", "sites", "extra_slots", "kit_cell"}
+FOUNDATION_DROPPED = {"spare_columns"}
+
+
+class EffortError(Exception):
+    pass
+
+
+def default_cells():
+    cases = sorted(path for path in CASES.iterdir() if path.is_dir()) if CASES.is_dir() else []
+    return cases + [ROOT / "cells" / name for name in LIBRARY]
+
+
+def read_settings(path):
+    try:
+        return tomllib.loads(path.read_text())
+    except OSError as error:
+        raise EffortError(f"{path}: cannot read it ({error.strerror})")
+    except tomllib.TOMLDecodeError as error:
+        raise EffortError(f"{path}: {error}")
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, str)):
+        return json.dumps(value)
+    raise EffortError(f"cannot write {value!r} to a settings file")
+
+
+def toml_text(settings):
+    lines = [f"{key} = {toml_value(value)}" for key, value in settings.items() if not isinstance(value, dict)]
+    for key, table in settings.items():
+        if isinstance(table, dict):
+            lines += ["", f"[{key}]"] + [f"{name} = {toml_value(value)}" for name, value in table.items()]
+    return "\n".join(lines) + "\n"
+
+
+def given_rlimits(settings, path):
+    table = settings.get("rlimit", {})
+    if not isinstance(table, dict) or not all(isinstance(n, int) and not isinstance(n, bool) and n > 0
+                                              for n in table.values()):
+        raise EffortError(f"{path}: rlimit must be a table of positive counts")
+    return dict(table)
+
+
+def settings_for(model, settings, path, override):
+    """Settings as the chosen girdgen reads them, with the rlimit of every stage set to override when given."""
+    rlimit = given_rlimits(settings, path)
+    if model == "foundation":
+        unknown = set(settings) - FOUNDATION_KEYS - FOUNDATION_DROPPED - {"rlimit"}
+        if unknown:
+            raise EffortError(f"{path}: the foundation model has no setting {', '.join(sorted(unknown))}")
+        settings = {key: value for key, value in settings.items() if key in FOUNDATION_KEYS}
+        rlimit = {"width": rlimit["width"]} if "width" in rlimit else {}
+        if settings.get("mode") == "flat" and not rlimit:
+            raise EffortError(f"{path}: a flat cell needs rlimit.width")
+    else:
+        settings = {key: value for key, value in settings.items() if key != "rlimit"}
+    if override is not None:
+        rlimit = {stage: override for stage in rlimit}
+    if rlimit:
+        settings["rlimit"] = rlimit
+    return settings, rlimit
+
+
+def count_devices(path):
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise EffortError(f"{path}: cannot read it ({error.strerror})")
+    return sum(1 for line in lines if line.strip()[:1] in ("X", "x"))
+
+
+def parse_time(text):
+    """Wall seconds and peak resident megabytes from the output of /usr/bin/time -v."""
+    wall = re.search(r"Elapsed \(wall clock\) time \(h:mm:ss or m:ss\): (\S+)", text)
+    peak = re.search(r"Maximum resident set size \(kbytes\): (\d+)", text)
+    if not wall or not peak:
+        missing = "wall clock time" if not wall else "maximum resident set size"
+        raise EffortError(f"/usr/bin/time gave no {missing}")
+    seconds = 0.0
+    try:
+        for part in wall.group(1).split(":"):
+            seconds = seconds * 60 + float(part)
+    except ValueError:
+        raise EffortError(f"/usr/bin/time gave a garbled wall clock time {wall.group(1)!r}")
+    return round(seconds, 2), round(int(peak.group(1)) / 1024, 1)
+
+
+def refusal(returncode, stderr):
+    """The outcome of a run without a layout, and the stage that gave up."""
+    message = stderr.strip().splitlines()[-1] if stderr.strip() else ""
+    if returncode == 3:
+        reached = re.search(r"stage (\w+): rlimit (\d+) reached", message)
+        if reached:
+            return f"not proven within {reached.group(2)}", reached.group(1)
+        fits = re.search(r"stage (\w+): (no layout fits in \d+ sites)", message)
+        if fits:
+            return fits.group(2), fits.group(1)
+        return f"exit 3: {message}", None
+    if returncode == 2:
+        return f"bad input: {message}", None
+    return f"exit {returncode}: {message}", None
+
+
+def read_report(path, cell):
+    try:
+        report = json.loads(path.read_text())
+    except OSError as error:
+        raise EffortError(f"{cell}: girdgen exited 0 but its report {path} is unreadable ({error.strerror})")
+    except json.JSONDecodeError as error:
+        raise EffortError(f"{cell}: girdgen report {path} is not JSON ({error})")
+    stages = report.get("stages") if isinstance(report, dict) else None
+    if not isinstance(stages, list) or not all(
+            isinstance(stage, dict) and isinstance(stage.get("name"), str)
+            and isinstance(stage.get("rlimit"), int) and isinstance(stage.get("rlimit_used"), int)
+            and isinstance(stage.get("result"), str) for stage in stages):
+        raise EffortError(f"{cell}: girdgen report {path} has no valid stages")
+    for key in ("sites", "transistors"):
+        if not isinstance(report.get(key), int):
+            raise EffortError(f"{cell}: girdgen report {path} has no {key}")
+    return report
+
+
+def stop(process):
+    try:
+        os.killpg(process.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    process.wait()
+
+
+def blank_record(cell, model):
+    return {"cell": cell, "model": model, "transistors": None, "sites": None, "rlimit": {}, "used": {},
+            "outcome": None, "proven": False, "exit_status": None, "wall_s": None, "peak_mb": None,
+            "message": ""}
+
+
+def run_cell(folder, girdgen, template, model, override, work_root, timeout, keep):
+    cell = folder.name
+    settings_path = folder / f"{cell}.toml"
+    settings, rlimit = settings_for(model, read_settings(settings_path), settings_path, override)
+    record = blank_record(cell, model)
+    record.update(transistors=count_devices(folder / f"{cell}.spice"), rlimit=rlimit,
+                  used={stage: None for stage in rlimit})
+
+    work = Path(tempfile.mkdtemp(prefix=f"{cell}-", dir=work_root))
+    try:
+        cells = work / "cells"
+        shutil.copytree(folder, cells / cell)
+        if model == "foundation" or override is not None:
+            (cells / cell / f"{cell}.toml").write_text(toml_text(settings))
+
+        timing = work / "time.txt"
+        command = ["/usr/bin/time", "-v", "-o", str(timing), str(girdgen), "--template", str(template),
+                   "--cell", cell, "--cells", str(cells), "--out", str(work / "mag"),
+                   "--report", str(work / "gen")]
+        # own session, so the safety timeout can stop girdgen together with /usr/bin/time
+        process = subprocess.Popen(command, cwd=work, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                   stderr=subprocess.PIPE, text=True, start_new_session=True)
+        try:
+            stdout, stderr = process.communicate(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            stop(process)
+            record.update(outcome=f"stopped by the safety timeout after {timeout:g} s", wall_s=timeout)
+            return record
+
+        record["exit_status"] = process.returncode
+        lines = (stderr.strip() or stdout.strip()).splitlines()
+        record["message"] = lines[-1] if lines else ""
+        try:
+            timing_text = timing.read_text()
+        except OSError:
+            raise EffortError(f"{cell}: /usr/bin/time wrote no {timing}")
+        record["wall_s"], record["peak_mb"] = parse_time(timing_text)
+        signalled = re.search(r"Command terminated by signal (\d+)", timing_text)
+        if signalled:
+            record["outcome"] = f"killed by signal {signalled.group(1)}"
+            return record
+
+        if process.returncode != 0:
+            record["outcome"], stage = refusal(process.returncode, stderr)
+            if stage in record["used"]:
+                record["used"][stage] = record["outcome"]
+            return record
+
+        report = read_report(work / "gen" / f"{cell}.json", cell)
+        record["transistors"] = report["transistors"]
+        record["sites"] = report["sites"]
+        record["z3_version"] = report.get("z3_version")
+        for stage in report["stages"]:
+            record["rlimit"][stage["name"]] = stage["rlimit"]
+            record["used"][stage["name"]] = stage["rlimit_used"]
+        unproven = [stage for stage in report["stages"] if stage["result"] != PROVEN]
+        uncounted = [stage for stage, used in record["used"].items() if used is None]
+        if unproven:
+            record["outcome"] = ", ".join(f"{stage['name']} {stage['result']}" for stage in unproven)
+        elif uncounted:
+            record["outcome"] = f"no report of stage {', '.join(uncounted)}"
+        else:
+            record["outcome"] = PROVEN if report["stages"] else "fixed layout"
+            record["proven"] = True
+        return record
+    finally:
+        if not keep:
+            shutil.rmtree(work, ignore_errors=True)
+
+
+def answered(record):
+    """True when girdgen gave an answer, a layout or a refusal of its own."""
+    return record["exit_status"] in (0, 3) and not record["outcome"].startswith(("exit", "killed", "stopped"))
+
+
+def parse_overrides(values, cells):
+    everyone, per_cell = None, {}
+    for value in values:
+        name, _, count = value.rpartition("=")
+        if not count.isdigit() or int(count) <= 0:
+            raise EffortError(f"--rlimit {value}: the count must be a positive integer")
+        if not name:
+            everyone = int(count)
+        elif name not in {folder.name for folder in cells}:
+            raise EffortError(f"--rlimit {value}: {name} is not among the cells")
+        else:
+            per_cell[name] = int(count)
+    return {folder.name: per_cell.get(folder.name, everyone) for folder in cells}
+
+
+def measure(args):
+    cells = [Path(path).resolve() for path in args.cells] if args.cells else default_cells()
+    for folder in cells:
+        if not (folder / f"{folder.name}.toml").is_file() or not (folder / f"{folder.name}.spice").is_file():
+            raise EffortError(f"{folder}: not a cell folder (needs {folder.name}.spice and {folder.name}.toml)")
+    overrides = parse_overrides(args.rlimit, cells)
+    for folder in cells:
+        path = folder / f"{folder.name}.toml"
+        settings_for(args.model, read_settings(path), path, overrides[folder.name])
+    girdgen = Path(args.girdgen).resolve()
+    if not os.access(girdgen, os.X_OK):
+        raise EffortError(f"{girdgen}: no girdgen there")
+    template = Path(args.template).resolve()
+    if not template.is_file():
+        raise EffortError(f"{template}: no template there")
+    if args.work:
+        Path(args.work).mkdir(parents=True, exist_ok=True)
+
+    def one(folder):
+        try:
+            record = run_cell(folder, girdgen, template, args.model, overrides[folder.name], args.work,
+                              args.timeout, args.keep)
+        except EffortError as error:
+            record = blank_record(folder.name, args.model)
+            record["outcome"] = f"error: {error}"
+        print(f"gen_effort: {record['cell']}: {record['outcome']} ({record['wall_s']} s)", file=sys.stderr,
+              flush=True)
+        return record
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        records = list(pool.map(one, cells))
+
+    result = {"generator": "scripts/gen_effort.py", "model": args.model,
+              "command": shlex.join(["python3", sys.argv[0], *sys.argv[1:]]),
+              "girdgen": str(girdgen), "template": str(template),
+              "template_sha256": hashlib.sha256(template.read_bytes()).hexdigest(), "cells": records}
+    Path(args.json).parent.mkdir(parents=True, exist_ok=True)
+    # the generator key goes on the first line, which marks the file as generated
+    text = json.dumps(result, indent=2).replace("{\n  ", "{", 1)
+    Path(args.json).write_text(text + "\n")
+
+    failed = [record["cell"] for record in records if not answered(record)]
+    if failed:
+        print(f"gen_effort: no answer from girdgen for {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+# markdown
+
+RECORD_KEYS = {"cell": str, "model": str, "transistors": (int, type(None)), "rlimit": dict, "used": dict,
+               "outcome": str, "proven": bool}
+
+
+def load_run(path, model):
+    try:
+        run = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise EffortError(f"{path}: cannot read it ({error.strerror})")
+    except json.JSONDecodeError as error:
+        raise EffortError(f"{path}: not JSON ({error})")
+    if not isinstance(run, dict) or not isinstance(run.get("cells"), list) or not isinstance(run.get("command"), str):
+        raise EffortError(f"{path}: not a gen_effort run (no cells list or command)")
+    if run.get("model") != model:
+        raise EffortError(f"{path}: a run of the {run.get('model')} model, not of the {model} model")
+    for record in run["cells"]:
+        if not isinstance(record, dict) or not all(isinstance(record.get(key), kind)
+                                                   for key, kind in RECORD_KEYS.items()):
+            raise EffortError(f"{path}: a cell record lacks one of {', '.join(RECORD_KEYS)}")
+        for stage, count in record["rlimit"].items():
+            if not isinstance(count, int) or count <= 0:
+                raise EffortError(f"{path}: {record['cell']}: rlimit.{stage} is not a positive count")
+            used = record["used"].get(stage)
+            if record["proven"] and (not isinstance(used, int) or isinstance(used, bool) or used < 0):
+                raise EffortError(f"{path}: {record['cell']}: proven without a count for stage {stage}")
+    return run
+
+
+def headroom(record):
+    """The least ratio of rlimit given to rlimit used over the stages of a proven cell, None without stages."""
+    ratios = [record["rlimit"][stage] / max(record["used"][stage], 1) for stage in record["rlimit"]]
+    return min(ratios) if ratios else None
+
+
+def mega(count):
+    return f"{count / 1e6:.2f}".rstrip("0").rstrip(".") + " M"
+
+
+def effort_text(record):
+    if not record["rlimit"]:
+        return "no solver stage"
+    parts = []
+    for stage, given in record["rlimit"].items():
+        used = record["used"].get(stage)
+        if isinstance(used, int) and not isinstance(used, bool):
+            parts.append(f"{stage} {mega(used)} of {mega(given)}")
+        elif used is None:
+            parts.append(f"{stage} unreported of {mega(given)}")
+        else:
+            parts.append(f"{stage} {used}")
+    return ", ".join(parts)
+
+
+def total_used(record):
+    if not record["proven"]:
+        return record["outcome"]
+    if not record["rlimit"]:
+        return "no solver stage"
+    return f"{sum(record['used'][stage] for stage in record['rlimit']):,}"
+
+
+def figure(value):
+    return "" if value is None else f"{value:g}"
+
+
+def markdown(foundation, new, foundation_path, new_path):
+    """The report text and the cells of the new model that fail its effort check."""
+    old = {record["cell"]: record for record in foundation["cells"]}
+    fresh = {record["cell"]: record for record in new["cells"]}
+    names = list(fresh) + [name for name in old if name not in fresh]
+
+    def transistors(name):
+        counts = [run[name]["transistors"] for run in (fresh, old) if name in run]
+        return next((count for count in counts if count is not None), None)
+
+    failing = []
+    rows = []
+    for name in names:
+        cells = []
+        for record in (old.get(name), fresh.get(name)):
+            if record is None:
+                cells += ["not run", "", "", "", ""]
+            else:
+                cells += [record["outcome"], figure(record.get("sites")), effort_text(record),
+                          figure(record.get("wall_s")), figure(record.get("peak_mb"))]
+        record = fresh.get(name)
+        if record is None or not record["proven"]:
+            room = "not proven"
+            failing.append(name)
+        else:
+            ratio = headroom(record)
+            room = "no solver stage" if ratio is None else f"{ratio:.1f}"
+            if ratio is not None and ratio < LEAST_HEADROOM:
+                room = f"**{room}, below {LEAST_HEADROOM:g}**"
+                failing.append(name)
+        rows.append(f"| {name} | {figure(transistors(name))} | " + " | ".join(cells) + f" | {room} |")
+
+    curve = []
+    for name in sorted(names, key=lambda name: (transistors(name) is None, transistors(name) or 0, name)):
+        curve.append(f"| {figure(transistors(name))} | {name} | "
+                     f"{total_used(old[name]) if name in old else 'not run'} | "
+                     f"{total_used(fresh[name]) if name in fresh else 'not run'} |")
+
+    verdict = ("Every cell proven by the new model keeps the least headroom." if not failing else
+               f"Cells that fail the effort check of the new model: {', '.join(failing)}.")
+    text = [
+        f"<!-- generated by scripts/gen_effort.py from {foundation_path} and {new_path}, do not edit -->",
+        "# Generator effort",
+        "",
+        "Every cell is drawn by two builds of girdgen, the foundation model and the new model. Each run has a "
+        "work folder of its own, and z3 runs on one thread with fixed seeds, so the rlimit counts repeat "
+        "from run to run for the same build of girdgen and z3. Wall time and peak resident memory are taken "
+        "from /usr/bin/time -v and depend on the machine and its load.",
+        "",
+        f"The headroom of a cell is the rlimit given to a stage divided by the rlimit that stage used, taken "
+        f"at the stage with the least. Every cell proven by the new model must keep a headroom of at least "
+        f"{LEAST_HEADROOM:g}, and a cell below it is marked. A cell that is not proven fails the check too.",
+        "",
+        verdict,
+        "",
+        "## Cells",
+        "",
+        "| Cell | Transistors | Foundation | Sites | rlimit used of given | Wall (s) | Peak (MB) "
+        "| New | Sites | rlimit used of given | Wall (s) | Peak (MB) | Headroom |",
+        "|---|---:|---|---:|---|---:|---:|---|---:|---|---:|---:|---:|",
+        *rows,
+        "",
+        "## Effort against transistor count",
+        "",
+        "The rlimit used is summed over the stages of a cell.",
+        "",
+        "| Transistors | Cell | Foundation rlimit used | New rlimit used |",
+        "|---:|---|---:|---:|",
+        *curve,
+        "",
+        "## Runs",
+        "",
+        "| Model | Command |",
+        "|---|---|",
+        f"| foundation | `{foundation['command']}` |",
+        f"| new | `{new['command']}` |",
+    ]
+    return "\n".join(text) + "\n", failing
+
+
+def report(args):
+    foundation = load_run(args.foundation, "foundation")
+    new = load_run(args.new, "new")
+    text, failing = markdown(foundation, new, args.foundation, args.new)
+    Path(args.markdown).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.markdown).write_text(text)
+    if failing:
+        print(f"gen_effort: the new model fails the effort check for {', '.join(failing)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Measure girdgen's solver effort on a set of cells, or compare two such runs.")
+    parser.add_argument("cells", nargs="*", help="cell folders (default: the gen cases and the library cells)")
+    parser.add_argument("--girdgen", help="girdgen binary to measure")
+    parser.add_argument("--model", choices=MODELS, help="settings format that binary reads")
+    parser.add_argument("--template", default=str(ROOT / "template/gird.toml"))
+    parser.add_argument("--rlimit", action="append", default=[], metavar="[CELL=]N",
+                        help="rlimit of every stage, for one cell or for all")
+    parser.add_argument("--jobs", type=int, default=1, help="cells run at once")
+    parser.add_argument("--work", help="folder for the work folders (default: the system's)")
+    parser.add_argument("--keep", action="store_true", help="keep the work folders")
+    parser.add_argument("--timeout", type=float,
+                        help="seconds after which a run is stopped and counted as failed")
+    parser.add_argument("--json", help="measurement to write")
+    parser.add_argument("--markdown", help="comparison to write")
+    parser.add_argument("--foundation", help="measurement of the foundation model")
+    parser.add_argument("--new", help="measurement of the new model")
+    args = parser.parse_args(argv)
+
+    if args.jobs < 1:
+        parser.error("--jobs needs at least 1")
+    measuring = args.json is not None
+    if measuring == (args.markdown is not None):
+        parser.error("give either --json (measure) or --markdown (compare)")
+    if measuring and (not args.girdgen or not args.model):
+        parser.error("--json needs --girdgen and --model")
+    if not measuring and (not args.foundation or not args.new or args.cells):
+        parser.error("--markdown needs --foundation and --new, and no cells")
+
+    try:
+        return measure(args) if measuring else report(args)
+    except EffortError as error:
+        print(f"gen_effort: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

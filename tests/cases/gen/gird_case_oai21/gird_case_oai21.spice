@@ -1,0 +1,9 @@
+* gird_case_oai21: or-and-invert, Y = !((A1 | A2) & B1), one width in each row
+.subckt gird_case_oai21 A1 A2 B1 Y VGND VNB VPB VPWR
+XP0 P1 A1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XP1 Y A2 P1 VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XP2 VPWR B1 Y VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XN0 Y A1 N1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1 N1 A2 Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 N1 B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends

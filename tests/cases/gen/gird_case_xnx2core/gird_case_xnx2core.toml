@@ -1,0 +1,5 @@
+mode = "flat"
+
+[rlimit]
+placement = 200000000
+width = 200000000
