@@ -150,15 +150,20 @@ issues (DR12), and a measurement of girdgen on static cells (DR13) added these f
      - Boolean commodity-flow connectivity, x from gap classes, symmetry breaking, objective bounds from
        the netlist and width searched upward from a relaxation's bound. Neighbours of unequal widths
        share diffusion with a notch, and rows may hold spare columns.
-     - Not built yet. The girdgen scaling repair, with the effort curve in ``reports/gen-effort.md``
-       (pending row ``brief:bench:solver_effort``).
+     - Built except the objective bounds, which come with objectives 1 and 2 (step 3). The effort of
+       every case of 4 to 16 transistors beside the first model is in ``reports/gen-effort.md``
+       (``scripts/gen_effort.py``). The mixed-width AOI21 and OAI21 cases are drawn and proven, and
+       ``tests/test_girdgen.py`` holds the NAND2 case to its hand width. Figures not reached stay on
+       the pending row ``brief:gen:solving``.
    * - DR14
      - girdgen sets a port's direction from whether it touches diffusion, so the inputs of xnx2, mux2
        and cmp42 become outputs in LEF and every net into them has two drivers in a block.
      - high
      - Directions come from the cell's Verilog model, and a port without one is bad input.
-     - Not built yet. The girdgen scaling repair, with a test that a pass-transistor input is an input
-       in the ``.mag`` and the LEF.
+     - ``tests/test_port_directions.py`` draws a transmission gate whose input A reaches diffusion only
+       and finds A an input in the ``.mag`` and in the LEF. Catch2 cases in ``gen/tests`` and the
+       ``no_verilog`` and ``undeclared_port`` cases of ``tests/test_girdgen.py`` cover a missing or
+       incomplete model.
    * - DR15
      - The layout faults edit the built ``.mag``, but signoff judges the GDS that ``views.tcl`` wrote
        before, so the fault is never seen.
@@ -182,5 +187,6 @@ issues (DR12), and a measurement of girdgen on static cells (DR13) added these f
      - high
      - The cell limit is the tap pitch less the tap sites (62). Each module's flat solve keeps three
        met1 tracks free, and a four-module composition is benchmarked before the first composed cell.
-     - Not built yet. The 62-site limit comes with the girdgen scaling repair and the composition
-       benchmark with composed mode (step 5). ``template/gird.toml`` still says 40.
+     - ``template/gird.toml`` sets the 62-site limit, and ``tests/test_girdgen.py`` draws a tap of 62
+       sites and refuses one of 63, and refuses a flat cell of 55 columns, whose bound is 63 sites. The composition benchmark is not built yet and comes with composed
+       mode (step 5).

@@ -47,10 +47,43 @@ Every package the plan names is served by this machine's registries, so none was
 
 A site is 0.46 um by 5.44 um. The width of `gird_inv_2` is the least that girdgen proves, and a test
 holds it to a hand count of 4 sites. Each cell also has a functional Verilog model beside its schematic
-(`cells/CELL/CELL.v`), which signoff's logic check simulates against the extracted transistors.
-girdgen proves the width only. Each net is routed as a tree of li1 and met1 whose leaves are its
-terminals and its pin, but the length of that tree is not minimised, so a route may take a longer
-path than it needs.
+(`cells/CELL/CELL.v`), which signoff's logic check simulates against the extracted transistors. girdgen
+takes every port's direction from the declarations of that model and refuses a cell whose model is
+missing or leaves a port undeclared.
+
+## Generator
+
+girdgen places the p and n devices of a flat cell in aligned gate columns and routes it on li1 and
+met1 over a grid of gate and gap centres by the 16 tracks. Neighbours in a row share diffusion where
+their facing nets agree. Neighbours of unequal widths share it with a notch, 0.355 um from the wider
+gate (poly.7 plus the margin), which widens that gate pitch to 0.535 um. A row may leave a column
+empty, which breaks its diffusion. The distance between neighbouring columns is taken from a fixed
+set of values that the template's rules give (0.245 to 0.37 um), so the whole problem is
+pseudo-Boolean and z3 solves it in its SAT core (logic `QF_FD`).
+
+Each net reaches every terminal by a path of its own from a root terminal (Boolean commodity flow,
+one flow a terminal), and a rail is the root of a supply. The left-right mirror is broken by holding
+the first device in the left half, and parallel fingers on the same nets stand in a fixed order.
+Each port gets a pin, which is a horizontal li1 run on a met1 track that takes in its own pad or
+contact strip. The run is two steps long, or one step of at least 0.30 um, so it always holds a pin
+column, and the port label is placed on that column. No mcon of the cell stands within the cut
+spacing of the run, and one gap node of the run keeps met1 of other nets off its track and the
+tracks beside it.
+
+Width is searched upward. The first bound is the width of the larger row with every column at its
+least pitch. For each width, a model with as many columns as that width can hold is asked first for
+a placement alone (stage `placement`), then for a routed layout (stage `width`), so the first width
+with a routed layout is the least. The routing problem answers unsat only where a placement fits
+and routing does not. z3's model is checked against every constraint before it is drawn, and the
+drawn wires are those joined to the net's pads, strips and rails, without dead ends.
+
+`CELL.toml` sets the rlimit of each stage (`[rlimit] placement` and `width`). An rlimit reached is
+exit 3, bad input is exit 2 with the file and line, and a cell wider than 62 sites (the tap pitch
+less the tap) is exit 3. `build/gen/CELL.json` records the effort of each stage and of every solver
+call. girdgen proves the width only, and a route is not made as short as it could be.
+
+`scripts/gen_effort.py` measures the generator on the cases in `tests/cases/gen/` and the library
+cells, and writes `reports/gen-effort.md` beside the figures of the first flat model.
 
 ## Sampler block
 
@@ -78,7 +111,7 @@ calculation on a small case in `tests/cases/taps/hand/`.
 |---|---|
 | `template/` | `gird.toml`, the template that girdgen and the Python tools read |
 | `gen/` | girdgen sources (`src/`) and its Catch2 tests (`tests/`) |
-| `cells/CELL/` | the sized schematic `CELL.spice` and the generator settings `CELL.toml` |
+| `cells/CELL/` | the sized schematic `CELL.spice`, the generator settings `CELL.toml` and the Verilog model `CELL.v` |
 | `scripts/` | Magic Tcl, KLayout Python and shell scripts of the build |
 | `mag/`, `lef/` | committed views, copied from `build/` by `make promote` |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
