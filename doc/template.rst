@@ -355,6 +355,20 @@ tracks, stacked contacts 0.34 apart) stand at the kit minimum.
      - difftap.3
      - 0.27 / 2
      - 0.165
+   * - notch between unequal widths
+     - poly.7, poly.4
+     - 0.25, 0.075
+     - the wider diffusion ends 0.075 + 0.28 = 0.355 from its gate centre and 0.105 short of the
+       narrower gate's poly, so a gate pitch of 0.535 across the notch
+   * - li1 to li1 in neighbouring columns
+     - li.1, li.3
+     - 0.17, 0.17
+     - 0.37 between the centres of two li1 pieces of 0.17 on one track
+
+girdgen takes the distance between neighbouring columns (a gap and a gate) from a fixed set,
+0.245, 0.255, 0.265, 0.27, 0.29, 0.295, 0.30, 0.345 and 0.37 um. Each value is the least step, half
+of a pitch above, a pitch less the least step, or the li1 spacing. A pin on li1 spans two steps, or one
+step of at least 0.30, so that its length of at least 0.47 holds a pin column.
 
 The template takes licon.11 as 0.055. Magic's deck checks 0.050 against standard-cell gates, so the
 template's figure is the stricter of the two.

@@ -32,7 +32,8 @@ long rlimit_count(z3::solver &solver, long last) {
 z3::check_result check(z3::context &ctx, z3::solver &solver, const z3::expr &assumption, int sites, Budget &budget, long &count,
                        std::vector<CheckReport> &checks) {
     if (budget.used >= budget.given)
-        throw SolveError(budget.stage, "rlimit " + std::to_string(budget.given) + " reached before the optimum was proven");
+        throw SolveError(budget.stage, "rlimit " + std::to_string(budget.given) + " reached before the optimum was proven, asking " +
+                                           std::to_string(sites) + " sites");
     z3::params limit(ctx);
     limit.set("rlimit", (unsigned)std::min<long>(budget.given - budget.used, 4000000000L));
     solver.set(limit);
@@ -50,7 +51,8 @@ z3::check_result check(z3::context &ctx, z3::solver &solver, const z3::expr &ass
         std::string why = solver.reason_unknown();
         if (why.find("resource") != std::string::npos || why.find("canceled") != std::string::npos ||
             budget.used >= budget.given)
-            throw SolveError(budget.stage, "rlimit " + std::to_string(budget.given) + " reached (z3: " + why + ")");
+            throw SolveError(budget.stage, "rlimit " + std::to_string(budget.given) + " reached asking " + std::to_string(sites) +
+                                               " sites (z3: " + why + ")");
         throw SolveError(budget.stage, "z3 answered unknown (" + why + ")");
     }
     return answer;

@@ -94,3 +94,42 @@ TEST_CASE("an rlimit too small and a template with no room give no layout") {
     CHECK_THROWS_AS(inverter(1000), gird::SolveError);
     CHECK_THROWS_AS(inverter(40000000, 2), gird::SolveError);
 }
+
+TEST_CASE("unequal neighbours share diffusion with a notch") {
+    auto t = project_template();
+    std::string dir = source_dir() + "/tests/cases/gen/gird_case_oai21_mixed/";
+    auto sub = gird::read_subckt(dir + "gird_case_oai21_mixed.spice", "gird_case_oai21_mixed", t);
+    gird::read_directions(dir + "gird_case_oai21_mixed.v", sub);
+    gird::Settings s;
+    s.mode = "flat";
+    s.rlimit["placement"] = 2000000;
+    s.rlimit["width"] = 50000000;
+    auto r = gird::generate_flat(sub, s, t);
+    auto d = gird::flat::distances(t);
+
+    int notches = 0;
+    for (const char *row : {"ndiff", "pdiff"}) {
+        const auto &pieces = r.layout.layers[row];
+        const auto &gates = r.layout.layers[std::string(row) == "ndiff" ? "scnfet" : "scpfet"];
+        for (const auto &left : pieces)
+            for (const auto &right : pieces) {
+                if (left.x2 != right.x1 || left.y2 - left.y1 == right.y2 - right.y1)
+                    continue;
+                ++notches;
+                bool left_wider = left.y2 - left.y1 > right.y2 - right.y1;
+                long wide_gate = -1, narrow_gate = -1;
+                for (const auto &g : gates) {
+                    long x = (g.x1 + g.x2) / 2;
+                    if (x > left.x1 && x < left.x2)
+                        (left_wider ? wide_gate : narrow_gate) = x;
+                    if (x > right.x1 && x < right.x2)
+                        (left_wider ? narrow_gate : wide_gate) = x;
+                }
+                REQUIRE(wide_gate >= 0);
+                REQUIRE(narrow_gate >= 0);
+                CHECK(std::labs(left.x2 - wide_gate) == d.notch_offset);
+                CHECK(std::labs(narrow_gate - wide_gate) >= d.notch_pitch);
+            }
+    }
+    CHECK(notches > 0);
+}
