@@ -1,4 +1,5 @@
 #include <algorithm>
+#include <iostream>
 #include <memory>
 
 #include "error.hpp"
@@ -30,7 +31,7 @@ long rlimit_count(z3::solver &solver, long last) {
 }
 
 z3::check_result check(z3::context &ctx, z3::solver &solver, const z3::expr &assumption, int sites, Budget &budget, long &count,
-                       std::vector<CheckReport> &checks) {
+                       std::vector<CheckReport> &checks, bool verbose) {
     if (budget.used >= budget.given)
         throw SolveError(budget.stage, "rlimit " + std::to_string(budget.given) + " reached before the optimum was proven, asking " +
                                            std::to_string(sites) + " sites");
@@ -46,6 +47,9 @@ z3::check_result check(z3::context &ctx, z3::solver &solver, const z3::expr &ass
         throw SolveError(budget.stage, "z3 reported no rlimit count");
     count = after;
     checks.push_back({budget.stage, sites, answer == z3::sat ? "sat" : answer == z3::unsat ? "unsat" : "unknown", after - before});
+    if (verbose)
+        std::cerr << "girdgen: " << budget.stage << " " << sites << " sites: " << checks.back().answer << " (rlimit "
+                  << checks.back().used << ")\n";
     budget.used += std::max(0L, after - before);
     if (answer == z3::unknown) {
         std::string why = solver.reason_unknown();
@@ -98,18 +102,18 @@ CellResult generate_flat(const Subckt &s, const Settings &settings, const Templa
         z3::expr within = model.width_within(sites);
         long count = 0;
         if (!relaxed) {
-            if (check(model.ctx, model.relax, within, sites, placement, count, checks) == z3::unsat)
+            if (check(model.ctx, model.relax, within, sites, placement, count, checks, settings.verbose) == z3::unsat)
                 continue;
             relaxed = sites;
         }
-        bool routed = check(model.ctx, model.joint, within, sites, width, count, checks) == z3::sat;
+        bool routed = check(model.ctx, model.joint, within, sites, width, count, checks, settings.verbose) == z3::sat;
         while (routed) {
             auto cuts = model.loose_pins(model.joint.get_model());
             if (cuts.empty())
                 break;
             for (auto &cut : cuts)
                 model.add_route(cut);
-            routed = check(model.ctx, model.joint, within, sites, width, count, checks) == z3::sat;
+            routed = check(model.ctx, model.joint, within, sites, width, count, checks, settings.verbose) == z3::sat;
         }
         if (!routed)
             continue;

@@ -16,7 +16,7 @@ namespace fs = std::filesystem;
 using namespace gird;
 
 static const char *usage =
-    "usage: girdgen --template TEMPLATE --cell CELL [--cells DIR] [--out DIR] [--report DIR]\n";
+    "usage: girdgen --template TEMPLATE --cell CELL [--cells DIR] [--out DIR] [--report DIR] [--verbose]\n";
 
 static void write_file(const fs::path &path, const std::string &text) {
     fs::create_directories(path.parent_path());
@@ -33,6 +33,7 @@ static void write_file(const fs::path &path, const std::string &text) {
 
 int main(int argc, char **argv) {
     std::string template_path, cell, cells = "cells", out = "build/mag", report = "build/gen";
+    bool verbose = false;
     for (int i = 1; i < argc; ++i) {
         std::string arg = argv[i];
         auto value = [&]() -> std::string {
@@ -52,6 +53,8 @@ int main(int argc, char **argv) {
             out = value();
         else if (arg == "--report")
             report = value();
+        else if (arg == "--verbose")
+            verbose = true;
         else {
             std::cerr << "girdgen: unknown argument " << arg << "\n" << usage;
             return 2;
@@ -67,6 +70,7 @@ int main(int argc, char **argv) {
         Template t = read_template(template_path);
         fs::path dir = fs::path(cells) / cell;
         Settings settings = read_settings((dir / (cell + ".toml")).string());
+        settings.verbose = verbose;
         Subckt sub = read_subckt((dir / (cell + ".spice")).string(), cell, t);
         read_directions((dir / (cell + ".v")).string(), sub);
 

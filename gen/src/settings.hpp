@@ -10,6 +10,7 @@ struct Settings {
     int sites = 0;             // tap and fill
     std::string kit_cell;
     std::map<std::string, long> rlimit;   // by stage
+    bool verbose = false;                 // each solver call to stderr, from --verbose
 };
 
 Settings read_settings(const std::string &path);
