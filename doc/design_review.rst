@@ -153,8 +153,8 @@ issues (DR12), and a measurement of girdgen on static cells (DR13) added these f
      - Built except the objective bounds, which come with objectives 1 and 2 (step 3). The effort of
        every case of 4 to 16 transistors beside the first model is in ``reports/gen-effort.md``
        (``scripts/gen_effort.py``). The mixed-width AOI21 and OAI21 cases are drawn and proven, and
-       ``tests/test_girdgen.py`` holds the NAND2 case to its hand width. Figures not reached stay on
-       the pending row ``brief:gen:solving``.
+       ``tests/test_girdgen.py`` holds the NAND2 and OAI21 cases to their hand widths. The 10 and
+       16-transistor figures are not reached and stay on the pending row ``brief:gen:solving``.
    * - DR14
      - girdgen sets a port's direction from whether it touches diffusion, so the inputs of xnx2, mux2
        and cmp42 become outputs in LEF and every net into them has two drivers in a block.

@@ -118,7 +118,9 @@ def refusal(returncode, stderr):
     if returncode == 3:
         reached = re.search(r"stage (\w+): rlimit (\d+) reached", message)
         if reached:
-            return f"not proven within {reached.group(2)}", reached.group(1)
+            asking = re.search(r"asking (\d+) sites", message)
+            where = f" at {asking.group(1)} sites" if asking else ""
+            return f"not proven within {reached.group(2)}{where}", reached.group(1)
         fits = re.search(r"stage (\w+): (no layout fits in \d+ sites)", message)
         if fits:
             return fits.group(2), fits.group(1)
@@ -370,7 +372,7 @@ def spent(record):
     """The rlimit used over every stage, and whether it is exact or only the least the cell would need."""
     if record["proven"]:
         return sum(record["used"][stage] for stage in record["rlimit"]), True
-    reached = re.fullmatch(r"not proven within (\d+)", record["outcome"])
+    reached = re.match(r"not proven within (\d+)", record["outcome"])
     return (int(reached.group(1)), False) if reached else None
 
 

@@ -255,3 +255,13 @@ def test_lever_crash_fails_the_report(tmp_path):
     assert "mirror" in result.stderr
     assert lever_row(text, "mirror", "gird_case_nand2").endswith(
         "| killed by signal 11 |  | 1.5 | 6,000,000 | 4 | 1.5 | not comparable |")
+
+
+def test_rlimit_reached_names_the_width_asked(tmp_path):
+    girdgen = fake_girdgen(tmp_path, "sys.stderr.write('girdgen: ' + cell + ': stage width: rlimit 200000000 "
+                                     "reached asking 11 sites (z3: sat.canceled)\\n'); sys.exit(3)")
+    result, run = measure(tmp_path, girdgen)
+    assert result.returncode == 0, result.stderr
+    record = run["cells"][0]
+    assert record["outcome"] == "not proven within 200000000 at 11 sites"
+    assert not record["proven"]

@@ -214,8 +214,5 @@ HAND = tomllib.loads((Path(__file__).parent / "cases/gen/hand_widths.toml").read
 @pytest.mark.parametrize("case", sorted(HAND))
 def test_hand_width(generate, root, case):
     report = check_written(generate(root / "tests/cases/gen" / case), root)
-    hand = HAND[case]
-    assert report["transistors"] == hand["transistors"]
-    assert report["sites"] >= hand.get("bound", hand.get("sites"))
-    if "sites" in hand:
-        assert report["sites"] == hand["sites"]
+    assert report["transistors"] == HAND[case]["transistors"]
+    assert report["sites"] == HAND[case]["sites"]

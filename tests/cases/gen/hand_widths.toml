@@ -10,9 +10,18 @@
 transistors = 4
 sites = 4
 
-# 3 columns: 0.62 + 1.47 + 0.04 = 2.13, more than 4 sites (1.84), so at least 5 sites (2.30); the
-# notch between unequal neighbours widens one gate pitch to 0.535, which still fits in 5 sites
-# girdgen proves 6: z3 finds no routing with pins in 5 sites, which this count does not repeat
-[gird_case_oai21_mixed]
+# gird_case_oai21: every row holds three devices with three gate nets, and a column's p and n
+# devices share their gate, so the cell has 3 columns, one pad each for A1, A2 and B1, all on tracks
+# 7 and 8; the least width is 0.62 + 6 x 0.245 + 2 x 0.02 = 2.13, and 5 sites (2.30) leave 0.17
+# a pin is a li1 run on one track that takes in its own pad: one step of at least 0.30, or two steps
+# two li1 pieces of different nets on one track in neighbouring columns stand 0.37 apart
+# the middle pad's pin reaches a gap beside it on track 7 or 8, where the outer pad of that side
+# stands on the same track, so that step is at least 0.37 and its own step at least 0.30 (one
+# step) or the step on its other side is also 0.37 (two steps): at least 0.37 + 0.30 = 0.67 where
+# the gate pitch needs 0.51, 0.16 more, leaving 0.01
+# each outer pad's pin then reaches its outer gap (a step of 0.30, 0.055 more) or the gap towards
+# the middle (0.37 against the middle pad or its pin), and either costs more than the 0.01 left,
+# so 5 sites have no layout, and girdgen draws the cell in 6 (2.76)
+[gird_case_oai21]
 transistors = 6
-bound = 5
+sites = 6

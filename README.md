@@ -83,7 +83,27 @@ less the tap) is exit 3. `build/gen/CELL.json` records the effort of each stage 
 call. girdgen proves the width only, and a route is not made as short as it could be.
 
 `scripts/gen_effort.py` measures the generator on the cases in `tests/cases/gen/` and the library
-cells, and writes `reports/gen-effort.md` beside the figures of the first flat model.
+cells, and writes `reports/gen-effort.md` beside the figures of the first flat model (girdgen at
+commit b7a5e4c, built in a work tree outside the repository, with the old settings format).
+`scripts/gen_levers.sh` builds girdgen once for each patch in `bench/levers/`, each of which removes
+one lever, and the report sets their effort beside the unpatched build. The levers were also run with
+`--verbose` on `gird_case_xnx2core`, whose first widths have no placement and whose 10 sites have a
+placement but no routing (`build/levers/NAME/build/girdgen --template template/gird.toml --cell
+gird_case_xnx2core --cells tests/cases/gen --verbose`, with the case's own rlimit).
+
+| lever | `gird_case_xnx2core`, rlimit with the lever | without it |
+|---|---|---|
+| placement first (`relaxation.patch`) | 7, 8 and 9 sites refuted in 34,033, 42,331 and 42,331 | 4,946,682, 5,870,374 and 5,887,006 |
+| mirror held in the left half (`mirror.patch`) | 10 sites refuted in 13,387,030 | 15,180,509 |
+| parallel fingers in order (`fingers.patch`) | the case has no parallel fingers | |
+
+The placement stage therefore pays wherever the first widths have no placement, and the mirror pays
+on the proof at 10 sites. On the 4 and 6-transistor cases, which need at most one refutation, neither
+the mirror nor the finger order pays (see the report), but both are kept because the larger cells
+depend on refutations. A decomposition that hands each placement to the routing problem as
+assumptions and adds the unsat core back as a cut (`bench/trials/decompose.patch`) took 0.99 to 7.7
+million rlimit on the 4 and 6-transistor cases, no better than the joint problem, and stalled in one
+routing check of `gird_case_xnx2core` at 11 sites, so it was dropped.
 
 ## Sampler block
 
