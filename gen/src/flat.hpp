@@ -126,6 +126,7 @@ public:
     z3::expr fls() { return ctx.bool_val(false); }
     z3::expr any(const std::vector<z3::expr> &v);
     z3::expr all(const std::vector<z3::expr> &v);
+    z3::expr join(const std::vector<z3::expr> &v, bool disjunction);
     z3::expr bool_var(const std::string &name) { return ctx.bool_const(name.c_str()); }
     z3::expr_vector stated{ctx};   // every constraint of the joint problem, to check its model
     void add_place(const z3::expr &e) {

@@ -35,26 +35,19 @@ Model::Model(const Subckt &s, const Settings &settings, const Template &t, int c
     : sub(s), set(settings), tpl(t), dist(distances(t)), S(columns), K(2 * columns + 1), relax(ctx, "QF_FD"),
       joint(ctx, "QF_FD") {}
 
-z3::expr Model::any(const std::vector<z3::expr> &v) {
-    if (v.empty())
-        return fls();
-    if (v.size() == 1)
-        return v[0];
-    z3::expr_vector ev(ctx);
-    for (auto &e : v)
-        ev.push_back(e);
-    return z3::mk_or(ev);
-}
+z3::expr Model::any(const std::vector<z3::expr> &v) { return join(v, true); }
 
-z3::expr Model::all(const std::vector<z3::expr> &v) {
+z3::expr Model::all(const std::vector<z3::expr> &v) { return join(v, false); }
+
+z3::expr Model::join(const std::vector<z3::expr> &v, bool disjunction) {
     if (v.empty())
-        return tru();
+        return ctx.bool_val(!disjunction);
     if (v.size() == 1)
         return v[0];
     z3::expr_vector ev(ctx);
     for (auto &e : v)
         ev.push_back(e);
-    return z3::mk_and(ev);
+    return disjunction ? z3::mk_or(ev) : z3::mk_and(ev);
 }
 
 // diffusion contacts sit on track centres inside the device, with licon.5a enclosure
