@@ -11,87 +11,93 @@ rect 33 269 334 399
 << pdiff >>
 rect 33 689 334 889
 << poly >>
-rect 95 511 149 577
-rect 107 243 137 511
-rect 107 577 137 915
-rect 204 511 258 577
-rect 216 243 246 511
-rect 216 577 246 915
+rect 109 511 163 577
+rect 121 243 151 511
+rect 121 577 151 915
+rect 218 511 272 577
+rect 230 243 260 511
+rect 230 577 260 915
 << scnfet >>
-rect 107 269 137 399
-rect 216 269 246 399
+rect 121 269 151 399
+rect 230 269 260 399
 << scpfet >>
-rect 107 689 137 889
-rect 216 689 246 889
+rect 121 689 151 889
+rect 230 689 260 889
 << ndiffc >>
 rect 45 289 79 323
 rect 45 357 79 391
-rect 154 289 188 323
-rect 154 357 188 391
+rect 179 289 213 323
+rect 179 357 213 391
 rect 288 289 322 323
 rect 288 357 322 391
 << pdiffc >>
 rect 45 697 79 731
 rect 45 765 79 799
 rect 45 833 79 867
-rect 154 697 188 731
-rect 154 765 188 799
-rect 154 833 188 867
+rect 179 697 213 731
+rect 179 765 213 799
+rect 179 833 213 867
 rect 288 697 322 731
 rect 288 765 322 799
 rect 288 833 322 867
 << polycont >>
-rect 105 527 139 561
-rect 214 527 248 561
+rect 119 527 153 561
+rect 228 527 262 561
 << locali >>
 rect 0 -17 368 51
 rect 0 1037 368 1105
-rect 45 51 79 407
-rect 45 493 248 527
-rect 45 681 79 969
-rect 45 969 322 1003
-rect 45 1003 79 1037
-rect 105 527 139 595
-rect 154 273 188 407
-rect 154 681 188 697
-rect 154 697 248 731
-rect 154 731 188 883
-rect 214 527 248 595
+rect 45 273 79 407
+rect 45 629 79 1037
+rect 119 493 153 561
+rect 119 561 262 595
+rect 119 765 213 799
+rect 179 273 213 407
+rect 179 629 213 765
+rect 179 799 213 935
+rect 228 493 322 527
+rect 228 527 262 561
 rect 288 51 322 407
-rect 288 681 322 969
+rect 288 681 322 1037
 << viali >>
 rect 29 -17 63 17
 rect 29 1071 63 1105
+rect 45 357 79 391
+rect 45 629 79 663
+rect 45 901 79 935
 rect 121 -17 155 17
 rect 121 1071 155 1105
-rect 154 357 188 391
-rect 154 833 188 867
+rect 179 357 213 391
+rect 179 629 213 663
+rect 179 901 213 935
 rect 213 -17 247 17
 rect 213 1071 247 1105
+rect 288 221 322 255
 rect 305 -17 339 17
 rect 305 1071 339 1105
 << metal1 >>
 rect 0 -62 368 62
 rect 0 1026 368 1150
-rect 48 156 319 184
-rect 48 184 76 224
-rect 48 224 319 252
-rect 48 252 76 360
-rect 48 360 200 388
-rect 142 351 200 360
-rect 142 388 200 397
-rect 142 827 200 873
-rect 157 252 185 292
-rect 157 292 319 320
-rect 157 397 185 428
-rect 157 428 319 456
-rect 157 456 185 827
-rect 291 184 319 224
-rect 291 320 319 428
+rect 33 351 91 397
+rect 33 623 91 669
+rect 33 895 91 941
+rect 48 224 334 252
+rect 48 252 76 351
+rect 48 669 76 895
+rect 167 351 225 397
+rect 167 623 225 632
+rect 167 632 319 660
+rect 167 660 225 669
+rect 167 895 225 904
+rect 167 904 319 932
+rect 167 932 225 941
+rect 182 397 210 623
+rect 276 215 334 224
+rect 276 252 334 261
+rect 291 660 319 904
 << labels >>
-flabel locali s 137 509 139 511 0 FreeSans 200 0 0 0 A
+flabel locali s 229 509 231 511 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 229 713 231 715 0 FreeSans 200 0 0 0 Y
+flabel locali s 137 781 139 783 0 FreeSans 200 0 0 0 Y
 port 2 nsew signal output
 flabel metal1 s 0 -62 368 62 0 FreeSans 200 0 0 0 VGND
 port 3 nsew ground bidirectional abutment

@@ -95,6 +95,7 @@ public:
     std::vector<z3::expr> F;                         // device flipped: drain on the right
     std::vector<z3::expr> occ[2];                    // row, column
     std::vector<z3::expr> used;                      // column holds a device in either row
+    std::vector<z3::expr> inside;                    // column lies within the cell's span
     std::vector<z3::expr> contact[2];                // row, gap
     std::vector<std::vector<z3::expr>> strip[2];     // row, gap, index into the row's contact tracks
     std::vector<std::vector<z3::expr>> gap_net[2];   // row, gap, net

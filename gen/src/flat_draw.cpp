@@ -91,7 +91,7 @@ Layout Model::draw(const z3::model &m, int sites) {
     long span = 0;
     std::vector<long> step(K - 1, 0);
     for (int s = 0; s < K - 1; ++s) {
-        if (!truth(m, used[s / 2]))
+        if (!truth(m, inside[s / 2]))
             continue;
         step[s] = dist.steps.front();
         for (size_t k = 1; k < dist.steps.size(); ++k)

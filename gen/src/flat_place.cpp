@@ -150,10 +150,10 @@ int Model::lower_bound() const {
     return (int)((width + tpl.site_width - 1) / tpl.site_width);
 }
 
-// the most columns that a layout of this many sites can hold
+// the most columns that a layout of this many sites can hold, an empty one taking two least steps
 int Model::columns_within(int sites) const {
-    long room = sites * tpl.site_width - 2 * dist.edge + (dist.gate_pitch - 2 * dist.steps.front());
-    return room < 0 ? 0 : (int)(room / dist.gate_pitch);
+    long room = sites * tpl.site_width - 2 * dist.edge;
+    return room < 0 ? 0 : (int)(room / (2 * dist.steps.front()));
 }
 
 void Model::place() {
@@ -189,6 +189,15 @@ void Model::place() {
         add_place(used[c] == (occ[NROW][c] || occ[PROW][c]));
     }
 
+    // the cell spans from the first column to the last one in use; a column inside it may be
+    // empty in both rows and then serves the wires alone
+    inside.assign(S, fls());
+    for (int c = S - 1; c >= 0; --c) {
+        inside[c] = bool_var("inside_" + std::to_string(c));
+        add_place(inside[c] == (c + 1 < S ? used[c] || inside[c + 1] : used[c]));
+    }
+    add_place(used[0]);
+
     // one gate net per column, so the p and n gates of a column share one poly line and one pad
     for (int p : devices[PROW])
         for (int n : devices[NROW])
@@ -211,10 +220,6 @@ void Model::place() {
                 for (int c = 0; c + 1 < S; ++c)
                     add_place(z3::implies(A[d1][c] && A[d2][c + 1], ok));
             }
-
-    // empty columns come last
-    for (int c = 0; c + 1 < S; ++c)
-        add_place(z3::implies(used[c + 1], used[c]));
 
     // parallel fingers on the same nets stand in a fixed order
     std::vector<bool> grouped(nd, false);
@@ -241,7 +246,7 @@ void Model::place() {
 
     // the mirror image: device 0, first of its fingers, stands in the left half
     for (int c = 0; c < S; ++c)
-        add_place(z3::implies(A[0][c], 2 * c < S ? used[2 * c] : fls()));
+        add_place(z3::implies(A[0][c], 2 * c < S ? inside[2 * c] : fls()));
 }
 
 void Model::space() {
@@ -255,12 +260,12 @@ void Model::space() {
         }
         level.push_back(levels);
         if (levels.size() > 1)
-            add_place(z3::implies(!used[s / 2], !levels[1]));
+            add_place(z3::implies(!inside[s / 2], !levels[1]));
     }
 
     // gate pitch, and a wider one where neighbours of unequal widths share diffusion with a notch
     for (int c = 0; c + 1 < S; ++c)
-        add_place(z3::implies(used[c + 1], pair_at_least(2 * c + 1, 2 * c + 2, dist.gate_pitch)));
+        add_place(z3::implies(used[c] && used[c + 1], pair_at_least(2 * c + 1, 2 * c + 2, dist.gate_pitch)));
     for (int r = 0; r < 2; ++r) {
         std::map<long, std::vector<std::vector<z3::expr>>> by_width;
         for (int d : devices[r]) {
@@ -291,7 +296,7 @@ z3::expr Model::width_within(int sites) {
     z3::expr_vector terms(ctx);
     std::vector<int> weights;
     for (int c = 0; c < S; ++c) {
-        terms.push_back(used[c]);
+        terms.push_back(inside[c]);
         weights.push_back((int)(2 * dist.steps.front()));
     }
     for (int s = 0; s < K - 1; ++s)

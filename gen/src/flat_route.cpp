@@ -142,9 +142,9 @@ void Model::route() {
         z3::expr inside = fls();
         if (is_gap(nd.col)) {
             int g = nd.col / 2;
-            inside = (g > 0 ? used[g - 1] : fls()) || (g < S ? used[g] : fls());
+            inside = (g > 0 ? this->inside[g - 1] : fls()) || (g < S ? this->inside[g] : fls());
         } else {
-            inside = used[nd.col / 2];
+            inside = this->inside[nd.col / 2];
         }
         for (int n : routed)
             add_route(z3::implies(UN[n][v], inside));
@@ -166,7 +166,8 @@ void Model::route() {
                     }
                 }
 
-            // li.5 extends each strip past its end contacts, so a node just beyond an end joins the strip or stays empty
+            // li.5 extends each strip past its end contacts, so a node just beyond an end joins the strip or
+            // stays empty, and one in a gate column beside it does so unless the step keeps the li1 pitch
             std::vector<std::pair<z3::expr, std::pair<int, int>>> ends;
             ends.push_back({strip[r][g][0], {row[0], row[0] + inward}});
             for (size_t i = 0; i + 1 < row.size(); ++i)
@@ -182,7 +183,8 @@ void Model::route() {
                 add_route(z3::implies(active && present(node(LI1, col, beyond)), joined));
                 for (int gate_col : {col - 1, col + 1})
                     if (gate_col > 0 && gate_col < K && has_node(LI1, gate_col, beyond))
-                        add_route(z3::implies(active && present(node(LI1, gate_col, beyond)), joined));
+                        add_route(z3::implies(active && present(node(LI1, gate_col, beyond)),
+                                              joined || at_least(std::min(col, gate_col), dist.li1_pitch)));
             }
         }
     }

@@ -96,15 +96,25 @@ TEST_CASE("an rlimit too small and a template with no room give no layout") {
 }
 
 TEST_CASE("unequal neighbours share diffusion with a notch") {
+    // two columns fill the least width, so the series pair of unequal nfets must share its inner node
     auto t = project_template();
-    std::string dir = source_dir() + "/tests/cases/gen/gird_case_oai21_mixed/";
-    auto sub = gird::read_subckt(dir + "gird_case_oai21_mixed.spice", "gird_case_oai21_mixed", t);
-    gird::read_directions(dir + "gird_case_oai21_mixed.v", sub);
+    std::string spice = scratch("gird_notch.spice",
+                                ".subckt gird_notch A B Y VGND VNB VPB VPWR\n"
+                                "XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n"
+                                "XP1 VPWR B Y VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n"
+                                "XN0 Y A N1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                                "XN1 N1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                                ".ends\n");
+    std::string model = scratch("gird_notch.v", "module gird_notch (A, B, Y, VGND, VNB, VPB, VPWR);\n"
+                                                "  input A, B;\n  output Y;\n  inout VGND, VNB, VPB, VPWR;\nendmodule\n");
+    auto sub = gird::read_subckt(spice, "gird_notch", t);
+    gird::read_directions(model, sub);
     gird::Settings s;
     s.mode = "flat";
     s.rlimit["placement"] = 2000000;
     s.rlimit["width"] = 50000000;
     auto r = gird::generate_flat(sub, s, t);
+    REQUIRE(r.sites == 4);
     auto d = gird::flat::distances(t);
 
     int notches = 0;

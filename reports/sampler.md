@@ -27,12 +27,12 @@ Each figure is the largest distance from a point of a logic cell's diffusion to 
 
 | Path | Rule | Limit (um) | Distance (um) | Result |
 |---|---|---|---|---|
-| n diffusion to substrate tie | LU.2 | 15.0 | 12.613 | met |
-| p diffusion to well tie | LU.3 | 15.0 | 12.613 | met |
+| n diffusion to substrate tie | LU.2 | 15.0 | 11.700 | met |
+| p diffusion to well tie | LU.3 | 15.0 | 11.700 | met |
 
 The worst cell of each path, with the farthest point of its diffusion and the nearest tie, in block coordinates:
 
 | Path | Instance | Master | Farthest point (um) | Nearest tie (um) | dx (um) | dy (um) | Distance (um) |
 |---|---|---|---|---|---|---|---|
-| n diffusion to substrate tie | inv1_3 | gird_inv_2 | (32.030, 7.435) | (19.505, 5.950) | 12.525 | 1.485 | 12.613 |
-| p diffusion to well tie | inv1_3 | gird_inv_2 | (32.030, 8.885) | (19.505, 10.370) | 12.525 | 1.485 | 12.613 |
+| n diffusion to substrate tie | inv1_3 | gird_inv_2 | (31.110, 7.435) | (19.505, 5.950) | 11.605 | 1.485 | 11.700 |
+| p diffusion to well tie | inv1_3 | gird_inv_2 | (31.110, 8.885) | (19.505, 10.370) | 11.605 | 1.485 | 11.700 |
