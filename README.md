@@ -57,7 +57,8 @@ girdgen places the p and n devices of a flat cell in aligned gate columns and ro
 met1 over a grid of gate and gap centres by the 16 tracks. Neighbours in a row share diffusion where
 their facing nets agree. Neighbours of unequal widths share it with a notch, 0.355 um from the wider
 gate (poly.7 plus the margin), which widens that gate pitch to 0.535 um. A row may leave a column
-empty, which breaks its diffusion. The distance between neighbouring columns is taken from a fixed
+empty, which breaks its diffusion, and a column empty in both rows may stand between two others,
+where it carries wires only. The distance between neighbouring columns is taken from a fixed
 set of values that the template's rules give (0.245 to 0.37 um), so the whole problem is
 pseudo-Boolean and z3 solves it in its SAT core (logic `QF_FD`).
 
@@ -70,12 +71,13 @@ column, and the port label is placed on that column. No mcon of the cell stands 
 spacing of the run, and one gap node of the run keeps met1 of other nets off its track and the
 tracks beside it.
 
-Width is searched upward. The first bound is the width of the larger row with every column at its
-least pitch. For each width, a model with as many columns as that width can hold is asked first for
-a placement alone (stage `placement`), then for a routed layout (stage `width`), so the first width
-with a routed layout is the least. The routing problem answers unsat only where a placement fits
-and routing does not. z3's model is checked against every constraint before it is drawn, and the
-drawn wires are those joined to the net's pads, strips and rails, without dead ends.
+Width is searched upward. The first bound is the width of the larger row with every column at its least
+pitch. For each width, a model with as many columns as that width can hold (an empty column takes two
+steps of 0.245 um) is asked first for a placement alone (stage `placement`), then for a routed layout
+(stage `width`), so the first width with a routed layout is the least. The routing problem answers
+unsat only where a placement fits and routing does not. z3's model is checked against every constraint
+before it is drawn, and the drawn wires are those joined to the net's pads, strips and rails, without
+dead ends.
 
 `CELL.toml` sets the rlimit of each stage (`[rlimit] placement` and `width`). An rlimit reached is
 exit 3, bad input is exit 2 with the file and line, and a cell wider than 62 sites (the tap pitch
@@ -86,24 +88,26 @@ call. girdgen proves the width only, and a route is not made as short as it coul
 cells, and writes `reports/gen-effort.md` beside the figures of the first flat model (girdgen at
 commit b7a5e4c, built in a work tree outside the repository, with the old settings format).
 `scripts/gen_levers.sh` builds girdgen once for each patch in `bench/levers/`, each of which removes
-one lever, and the report sets their effort beside the unpatched build. The levers were also run with
-`--verbose` on `gird_case_xnx2core`, whose first widths have no placement and whose 10 sites have a
-placement but no routing (`build/levers/NAME/build/girdgen --template template/gird.toml --cell
-gird_case_xnx2core --cells tests/cases/gen --verbose`, with the case's own rlimit).
+one lever, and the report sets their effort beside the unpatched build. The placement stage was also
+run against its removal with `--verbose` on `gird_case_xnx2core`, whose first widths have no placement
+(`build/levers/NAME/build/girdgen --template template/gird.toml --cell gird_case_xnx2core --cells
+tests/cases/gen --verbose`, with the case's own rlimit).
 
-| lever | `gird_case_xnx2core`, rlimit with the lever | without it |
+| widths refuted | with the placement stage (rlimit) | without it (rlimit) |
 |---|---|---|
-| placement first (`relaxation.patch`) | 7, 8 and 9 sites refuted in 34,033, 42,331 and 42,331 | 4,946,682, 5,870,374 and 5,887,006 |
-| mirror held in the left half (`mirror.patch`) | 10 sites refuted in 13,387,030 | 15,180,509 |
-| parallel fingers in order (`fingers.patch`) | the case has no parallel fingers | |
+| 7 sites | 34,194 | 4,877,807 |
+| 8 sites | 42,742 | 5,800,730 |
+| 9 sites | 61,887 | 12,497,149 |
 
-The placement stage therefore pays wherever the first widths have no placement, and the mirror pays
-on the proof at 10 sites. On the 4 and 6-transistor cases, which need at most one refutation, neither
-the mirror nor the finger order pays (see the report), but both are kept because the larger cells
-depend on refutations. A decomposition that hands each placement to the routing problem as
-assumptions and adds the unsat core back as a cut (`bench/trials/decompose.patch`) took 0.99 to 7.7
-million rlimit on the 4 and 6-transistor cases, no better than the joint problem, and stalled in one
-routing check of `gird_case_xnx2core` at 11 sites, so it was dropped.
+The placement stage therefore pays wherever the first widths have no placement. On the 4 and
+6-transistor cases the mirror pays on four of the six cells and the finger order on `gird_inv_2`, the
+one cell with parallel fingers (see the report). The row of the SAT core compares the rlimit counts of
+two different z3 solvers, which count in different units, and its wall times differ from the SAT
+core's by up to 30 % in either direction, so that lever is not judged. A decomposition that hands each placement to the
+routing problem as assumptions and adds the unsat core back as a cut (`bench/trials/decompose.patch`,
+measured with `scripts/gen_effort.py` as above) used 2.09, 7.56, 8.95, 10.87, 7.83 and 2.15 million
+rlimit on `gird_case_nand2`, `gird_case_aoi21`, `gird_case_oai21`, the two mixed cases and
+`gird_inv_2`, against 2.12, 7.67, 7.75, 7.58, 7.27 and 1.06 million without it, so it was dropped.
 
 ## Sampler block
 

@@ -11,16 +11,16 @@ Cells that fail the effort check of the new model: gird_case_xnx2core, gird_case
 
 | Cell | Transistors | Foundation | Sites | rlimit used of given | Wall (s) | Peak (MB) | New | Sites | rlimit used of given | Wall (s) | Peak (MB) | Headroom |
 |---|---:|---|---:|---|---:|---:|---|---:|---|---:|---:|---:|
-| gird_case_aoi21 | 6 | not proven within 200000000 |  | width not proven within 200000000 | 208.91 | 104.9 | optimal | 6 | placement 0.01 M of 50 M, width 7.16 M of 50 M | 3.01 | 115.9 | 7.0 |
-| gird_case_aoi21_mixed | 6 | no layout fits in 62 sites |  | width no layout fits in 62 sites | 1.17 | 81.5 | optimal | 6 | placement 0.01 M of 50 M, width 7.52 M of 50 M | 3.27 | 116.4 | 6.7 |
-| gird_case_nand2 | 4 | optimal | 4 | width 9.75 M of 200 M | 8.45 | 62.1 | optimal | 4 | placement 0 M of 50 M, width 2.22 M of 50 M | 0.77 | 70.7 | 22.5 |
-| gird_case_oai21 | 6 | not proven within 200000000 |  | width not proven within 200000000 | 277.85 | 210.3 | optimal | 6 | placement 0.01 M of 50 M, width 7.35 M of 50 M | 3.39 | 120.8 | 6.8 |
-| gird_case_oai21_mixed | 6 | no layout fits in 62 sites |  | width no layout fits in 62 sites | 1.25 | 81.4 | optimal | 6 | placement 0.01 M of 50 M, width 7.53 M of 50 M | 2.73 | 116.3 | 6.6 |
-| gird_case_xnx2core | 10 | no layout fits in 62 sites |  | width no layout fits in 62 sites | 1.92 | 94.5 | not proven within 200000000 at 11 sites |  | placement unreported of 200 M, width not proven within 200000000 at 11 sites | 197.13 | 369.8 | not proven |
-| gird_case_xor2s | 16 | no layout fits in 62 sites |  | width no layout fits in 62 sites | 9.6 | 165.4 | not proven within 1000000000 at 13 sites |  | placement unreported of 1000 M, width not proven within 1000000000 at 13 sites | 567.58 | 684 | not proven |
-| gird_inv_2 | 4 | optimal | 4 | width 4.25 M of 20 M | 2.66 | 47.2 | optimal | 4 | placement 0 M of 2 M, width 2.34 M of 20 M | 0.58 | 71.4 | 8.5 |
+| gird_case_aoi21 | 6 | not proven within 200000000 |  | width not proven within 200000000 | 208.91 | 104.9 | optimal | 6 | placement 0.01 M of 50 M, width 7.66 M of 50 M | 3.45 | 114.9 | 6.5 |
+| gird_case_aoi21_mixed | 6 | no layout fits in 62 sites |  | width no layout fits in 62 sites | 1.17 | 81.5 | optimal | 6 | placement 0.01 M of 50 M, width 7.57 M of 50 M | 3.47 | 119.8 | 6.6 |
+| gird_case_nand2 | 4 | optimal | 4 | width 9.75 M of 200 M | 8.45 | 62.1 | optimal | 4 | placement 0 M of 50 M, width 2.12 M of 50 M | 0.72 | 70.8 | 23.6 |
+| gird_case_oai21 | 6 | not proven within 200000000 |  | width not proven within 200000000 | 277.85 | 210.3 | optimal | 6 | placement 0.01 M of 50 M, width 7.74 M of 50 M | 3.8 | 114.2 | 6.5 |
+| gird_case_oai21_mixed | 6 | no layout fits in 62 sites |  | width no layout fits in 62 sites | 1.25 | 81.4 | optimal | 6 | placement 0.01 M of 50 M, width 7.26 M of 50 M | 3.56 | 114.7 | 6.9 |
+| gird_case_xnx2core | 10 | no layout fits in 62 sites |  | width no layout fits in 62 sites | 1.92 | 94.5 | not proven within 200000000 at 10 sites |  | placement unreported of 200 M, width not proven within 200000000 at 10 sites | 115.93 | 334.9 | not proven |
+| gird_case_xor2s | 16 | no layout fits in 62 sites |  | width no layout fits in 62 sites | 9.6 | 165.4 | not proven within 1000000000 at 12 sites |  | placement unreported of 1000 M, width not proven within 1000000000 at 12 sites | 599.42 | 620.7 | not proven |
+| gird_inv_2 | 4 | optimal | 4 | width 4.25 M of 20 M | 2.66 | 47.2 | optimal | 4 | placement 0 M of 2 M, width 1.06 M of 20 M | 0.61 | 68.1 | 19.0 |
 | gird_tap_1 | 0 | fixed layout | 2 | no solver stage | 0.03 | 6.1 | fixed layout | 2 | no solver stage | 0.03 | 6.2 | no solver stage |
-| gird_fill_1 | 0 | fixed layout | 1 | no solver stage | 0.01 | 6 | fixed layout | 1 | no solver stage | 0.01 | 6.1 | no solver stage |
+| gird_fill_1 | 0 | fixed layout | 1 | no solver stage | 0.01 | 6 | fixed layout | 1 | no solver stage | 0.01 | 6.2 | no solver stage |
 
 ## Effort against transistor count
 
@@ -30,14 +30,14 @@ The rlimit used is summed over the stages of a cell.
 |---:|---|---:|---:|
 | 0 | gird_fill_1 | no solver stage | no solver stage |
 | 0 | gird_tap_1 | no solver stage | no solver stage |
-| 4 | gird_case_nand2 | 9,745,138 | 2,225,207 |
-| 4 | gird_inv_2 | 4,248,392 | 2,347,709 |
-| 6 | gird_case_aoi21 | not proven within 200000000 | 7,172,169 |
-| 6 | gird_case_aoi21_mixed | no layout fits in 62 sites | 7,526,265 |
-| 6 | gird_case_oai21 | not proven within 200000000 | 7,356,940 |
-| 6 | gird_case_oai21_mixed | no layout fits in 62 sites | 7,540,663 |
-| 10 | gird_case_xnx2core | no layout fits in 62 sites | not proven within 200000000 at 11 sites |
-| 16 | gird_case_xor2s | no layout fits in 62 sites | not proven within 1000000000 at 13 sites |
+| 4 | gird_case_nand2 | 9,745,138 | 2,118,746 |
+| 4 | gird_inv_2 | 4,248,392 | 1,058,735 |
+| 6 | gird_case_aoi21 | not proven within 200000000 | 7,669,494 |
+| 6 | gird_case_aoi21_mixed | no layout fits in 62 sites | 7,579,935 |
+| 6 | gird_case_oai21 | not proven within 200000000 | 7,745,743 |
+| 6 | gird_case_oai21_mixed | no layout fits in 62 sites | 7,273,110 |
+| 10 | gird_case_xnx2core | no layout fits in 62 sites | not proven within 200000000 at 10 sites |
+| 16 | gird_case_xor2s | no layout fits in 62 sites | not proven within 1000000000 at 12 sites |
 
 ## Levers
 
@@ -47,36 +47,36 @@ Note that z3's solvers count rlimit in steps of their own, so a lever that hands
 
 | Lever | Cell | Removed rlimit used | Removed sites | Removed wall (s) | Baseline rlimit used | Baseline sites | Baseline wall (s) | Ratio |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| columns | gird_case_nand2 | 4,186,031 | 4 | 1.8 | 2,225,207 | 4 | 0.94 | 1.88 |
-| columns | gird_case_aoi21 | 9,122,997 | 6 | 4.59 | 7,172,169 | 6 | 3.3 | 1.27 |
-| columns | gird_case_oai21 | 9,495,867 | 6 | 5.57 | 7,356,940 | 6 | 2.93 | 1.29 |
-| columns | gird_case_aoi21_mixed | 10,642,866 | 6 | 5.16 | 7,526,265 | 6 | 3.3 | 1.41 |
-| columns | gird_case_oai21_mixed | 9,193,296 | 6 | 4.78 | 7,540,663 | 6 | 3.39 | 1.22 |
-| columns | gird_inv_2 | 4,196,722 | 4 | 1.76 | 2,347,709 | 4 | 0.92 | 1.79 |
-| fingers | gird_case_nand2 | 2,225,207 | 4 | 0.89 | 2,225,207 | 4 | 0.94 | 1.00 |
-| fingers | gird_case_aoi21 | 7,172,169 | 6 | 3.33 | 7,172,169 | 6 | 3.3 | 1.00 |
-| fingers | gird_case_oai21 | 7,356,940 | 6 | 3.03 | 7,356,940 | 6 | 2.93 | 1.00 |
-| fingers | gird_case_aoi21_mixed | 7,526,265 | 6 | 3.75 | 7,526,265 | 6 | 3.3 | 1.00 |
-| fingers | gird_case_oai21_mixed | 7,540,663 | 6 | 3.26 | 7,540,663 | 6 | 3.39 | 1.00 |
-| fingers | gird_inv_2 | 1,031,940 | 4 | 0.75 | 2,347,709 | 4 | 0.92 | 0.44 |
-| mirror | gird_case_nand2 | 1,019,332 | 4 | 0.61 | 2,225,207 | 4 | 0.94 | 0.46 |
-| mirror | gird_case_aoi21 | 7,369,074 | 6 | 3.49 | 7,172,169 | 6 | 3.3 | 1.03 |
-| mirror | gird_case_oai21 | 7,831,793 | 6 | 3.23 | 7,356,940 | 6 | 2.93 | 1.06 |
-| mirror | gird_case_aoi21_mixed | 7,557,371 | 6 | 3.06 | 7,526,265 | 6 | 3.3 | 1.00 |
-| mirror | gird_case_oai21_mixed | 7,250,820 | 6 | 2.69 | 7,540,663 | 6 | 3.39 | 0.96 |
-| mirror | gird_inv_2 | 2,378,980 | 4 | 0.89 | 2,347,709 | 4 | 0.92 | 1.01 |
-| relaxation | gird_case_nand2 | 2,221,911 | 4 | 0.9 | 2,225,207 | 4 | 0.94 | 1.00 |
-| relaxation | gird_case_aoi21 | 7,162,202 | 6 | 3.41 | 7,172,169 | 6 | 3.3 | 1.00 |
-| relaxation | gird_case_oai21 | 7,346,971 | 6 | 3.87 | 7,356,940 | 6 | 2.93 | 1.00 |
-| relaxation | gird_case_aoi21_mixed | 7,515,215 | 6 | 3.61 | 7,526,265 | 6 | 3.3 | 1.00 |
-| relaxation | gird_case_oai21_mixed | 7,529,611 | 6 | 3.83 | 7,540,663 | 6 | 3.39 | 1.00 |
-| relaxation | gird_inv_2 | 2,344,543 | 4 | 0.99 | 2,347,709 | 4 | 0.92 | 1.00 |
-| sat_core | gird_case_nand2 | 529,409 | 4 | 0.57 | 2,225,207 | 4 | 0.94 | 0.24 |
-| sat_core | gird_case_aoi21 | 4,659,055 | 6 | 4 | 7,172,169 | 6 | 3.3 | 0.65 |
-| sat_core | gird_case_oai21 | 2,905,741 | 6 | 2.66 | 7,356,940 | 6 | 2.93 | 0.39 |
-| sat_core | gird_case_aoi21_mixed | 3,980,903 | 6 | 3.49 | 7,526,265 | 6 | 3.3 | 0.53 |
-| sat_core | gird_case_oai21_mixed | 2,810,549 | 6 | 2.6 | 7,540,663 | 6 | 3.39 | 0.37 |
-| sat_core | gird_inv_2 | 888,869 | 4 | 0.72 | 2,347,709 | 4 | 0.92 | 0.38 |
+| columns | gird_case_nand2 | 4,251,167 | 4 | 1.49 | 2,118,746 | 4 | 0.92 | 2.01 |
+| columns | gird_case_aoi21 | 9,243,640 | 6 | 4.1 | 7,669,494 | 6 | 3.48 | 1.21 |
+| columns | gird_case_oai21 | 9,951,114 | 6 | 4.28 | 7,745,743 | 6 | 3.48 | 1.28 |
+| columns | gird_case_aoi21_mixed | 9,696,458 | 6 | 4.34 | 7,579,935 | 6 | 3.75 | 1.28 |
+| columns | gird_case_oai21_mixed | 9,186,617 | 6 | 4.34 | 7,273,110 | 6 | 3.53 | 1.26 |
+| columns | gird_inv_2 | 4,120,018 | 4 | 1.59 | 1,058,735 | 4 | 0.63 | 3.89 |
+| fingers | gird_case_nand2 | 2,118,746 | 4 | 0.82 | 2,118,746 | 4 | 0.92 | 1.00 |
+| fingers | gird_case_aoi21 | 7,669,494 | 6 | 3.19 | 7,669,494 | 6 | 3.48 | 1.00 |
+| fingers | gird_case_oai21 | 7,745,743 | 6 | 3.23 | 7,745,743 | 6 | 3.48 | 1.00 |
+| fingers | gird_case_aoi21_mixed | 7,579,935 | 6 | 3.37 | 7,579,935 | 6 | 3.75 | 1.00 |
+| fingers | gird_case_oai21_mixed | 7,273,110 | 6 | 3.21 | 7,273,110 | 6 | 3.53 | 1.00 |
+| fingers | gird_inv_2 | 2,525,980 | 4 | 0.88 | 1,058,735 | 4 | 0.63 | 2.39 |
+| mirror | gird_case_nand2 | 2,542,670 | 4 | 0.73 | 2,118,746 | 4 | 0.92 | 1.20 |
+| mirror | gird_case_aoi21 | 8,927,668 | 6 | 3.58 | 7,669,494 | 6 | 3.48 | 1.16 |
+| mirror | gird_case_oai21 | 13,630,059 | 6 | 5.46 | 7,745,743 | 6 | 3.48 | 1.76 |
+| mirror | gird_case_aoi21_mixed | 9,354,506 | 6 | 3.63 | 7,579,935 | 6 | 3.75 | 1.23 |
+| mirror | gird_case_oai21_mixed | 4,774,461 | 6 | 2.32 | 7,273,110 | 6 | 3.53 | 0.66 |
+| mirror | gird_inv_2 | 996,955 | 4 | 0.6 | 1,058,735 | 4 | 0.63 | 0.94 |
+| relaxation | gird_case_nand2 | 2,115,311 | 4 | 0.84 | 2,118,746 | 4 | 0.92 | 1.00 |
+| relaxation | gird_case_aoi21 | 7,659,448 | 6 | 2.42 | 7,669,494 | 6 | 3.48 | 1.00 |
+| relaxation | gird_case_oai21 | 7,735,702 | 6 | 3.22 | 7,745,743 | 6 | 3.48 | 1.00 |
+| relaxation | gird_case_aoi21_mixed | 7,568,772 | 6 | 2.7 | 7,579,935 | 6 | 3.75 | 1.00 |
+| relaxation | gird_case_oai21_mixed | 7,261,947 | 6 | 3.08 | 7,273,110 | 6 | 3.53 | 1.00 |
+| relaxation | gird_inv_2 | 1,055,466 | 4 | 0.59 | 1,058,735 | 4 | 0.63 | 1.00 |
+| sat_core | gird_case_nand2 | 543,487 | 4 | 0.53 | 2,118,746 | 4 | 0.92 | 0.26 |
+| sat_core | gird_case_aoi21 | 3,420,946 | 6 | 3.2 | 7,669,494 | 6 | 3.48 | 0.45 |
+| sat_core | gird_case_oai21 | 4,462,528 | 6 | 3.97 | 7,745,743 | 6 | 3.48 | 0.58 |
+| sat_core | gird_case_aoi21_mixed | 5,018,301 | 6 | 4.89 | 7,579,935 | 6 | 3.75 | 0.66 |
+| sat_core | gird_case_oai21_mixed | 2,816,263 | 6 | 2.71 | 7,273,110 | 6 | 3.53 | 0.39 |
+| sat_core | gird_inv_2 | 1,032,609 | 4 | 0.81 | 1,058,735 | 4 | 0.63 | 0.98 |
 
 ## Runs
 
