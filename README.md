@@ -102,12 +102,13 @@ tests/cases/gen --verbose`, with the case's own rlimit).
 The placement stage therefore pays wherever the first widths have no placement. On the 4 and
 6-transistor cases the mirror pays on four of the six cells and the finger order on `gird_inv_2`, the
 one cell with parallel fingers (see the report). The row of the SAT core compares the rlimit counts of
-two different z3 solvers, which count in different units, and its wall times differ from the SAT
-core's by up to 30 % in either direction, so that lever is not judged. A decomposition that hands each placement to the
-routing problem as assumptions and adds the unsat core back as a cut (`bench/trials/decompose.patch`,
-measured with `scripts/gen_effort.py` as above) used 2.09, 7.56, 8.95, 10.87, 7.83 and 2.15 million
-rlimit on `gird_case_nand2`, `gird_case_aoi21`, `gird_case_oai21`, the two mixed cases and
-`gird_inv_2`, against 2.12, 7.67, 7.75, 7.58, 7.27 and 1.06 million without it, so it was dropped.
+two different z3 solvers, which count in different units, and its wall times run from 42 % shorter to
+30 % longer than the SAT core's, so that lever is not judged. A decomposition that hands each placement
+to the routing problem as assumptions and adds the unsat core back as a cut
+(`bench/trials/decompose.patch`, measured with `scripts/gen_effort.py` as above) used 2.09, 7.56, 8.95,
+10.87, 7.83 and 2.15 million rlimit on `gird_case_nand2`, `gird_case_aoi21`, `gird_case_oai21`, the two
+mixed cases and `gird_inv_2`, against 2.12, 7.67, 7.75, 7.58, 7.27 and 1.06 million without it, so it
+was dropped.
 
 ## Sampler block
 
