@@ -1,4 +1,4 @@
-Made by scripts/ci-budget.sh on 2026-12-20 from commit e4ac84d, which ran `taskset -c 0,1 bash .ci/run` in a fresh clone.
+Made by scripts/ci-budget.sh on 2026-12-20 from commit b2b90c4, which ran `taskset -c 0,1 bash .ci/run` in a fresh clone.
 
 # CI budget
 
@@ -6,14 +6,14 @@ Every stage of `.ci/run` was timed in a clone of the committed tree, pinned to t
 
 | stage | wall time (s) | budget (min) | within budget |
 |---|---|---|---|
-| install and build girdgen | 65.5 | 5 | yes |
-| generate every cell | 1.3 | 8 | yes |
-| views and extraction | 5.5 | 3 | yes |
+| install and build girdgen | 41.7 | 5 | yes |
+| generate every cell | 0.6 | 8 | yes |
+| views and extraction | 3.7 | 3 | yes |
 | characterise both corners | not built yet | 12 | |
-| routed sampler block | 8.8 | 5 | yes |
-| pytest | 58.4 | 4 | yes |
-| signoff run | 22.5 | 15 | yes |
+| routed sampler block | 5.9 | 5 | yes |
+| pytest | 39.7 | 4 | yes |
+| signoff run | 15.9 | 15 | yes |
 | margin | | 8 | |
-| total | 162.1 | 60 | yes |
+| total | 107.5 | 60 | yes |
 
 .ci/run exited with status 0. Its last line from signoff was: SIGNOFF OPEN gird (not signed off): 9 passed; open: liberty, arcs, spec; not applicable: lock, goals, faults.
