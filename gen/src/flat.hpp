@@ -48,12 +48,6 @@ struct Run {
     z3::expr chosen;
 };
 
-// one direction of an edge in one commodity's flow
-struct Step {
-    z3::expr flow;
-    int from, to, edge;
-};
-
 // distances in 5 nm units, from the template's rules
 struct Distances {
     long cut = 0;          // half a contact
@@ -110,8 +104,6 @@ public:
     std::map<int, std::vector<z3::expr>> UN, UE;        // net -> node or edge in use
     std::map<int, std::vector<z3::expr>> forced_node, forced_edge;
     std::map<int, std::vector<Run>> runs;
-    std::map<int, std::vector<std::vector<Step>>> paths;   // net, commodity: flow steps
-    std::map<int, std::map<int, z3::expr>> starts;          // net: root node conditions
 
     void classify_nets();
     void build();
@@ -119,8 +111,7 @@ public:
     int lower_bound() const;
     int columns_within(int sites) const;
     Layout draw(const z3::model &m, int sites);
-    std::vector<z3::expr> loose_pins(const z3::model &m);
-    std::vector<std::vector<bool>> traced(const z3::model &m, std::vector<bool> &edges_kept, int net);
+    std::vector<bool> drawn_wires(const z3::model &m, std::vector<bool> &edges_kept, int net);
 
     // helpers
     z3::expr tru() { return ctx.bool_val(true); }

@@ -1,7 +1,5 @@
 #include <algorithm>
 #include <cstdlib>
-#include <functional>
-#include <set>
 
 #include "error.hpp"
 #include "flat.hpp"
@@ -13,7 +11,7 @@ bool truth(const z3::model &m, const z3::expr &e) { return m.eval(e, true).is_tr
 
 // the wires drawn for a net: the piece joined to its strips, pads and rails, less any dead end, so
 // a flow cycle that z3 left beside the paths draws no floating or dangling metal
-std::vector<std::vector<bool>> Model::traced(const z3::model &m, std::vector<bool> &edges_kept, int n) {
+std::vector<bool> Model::drawn_wires(const z3::model &m, std::vector<bool> &edges_kept, int n) {
     int count = (int)nodes.size();
     std::vector<bool> anchor(count, false), kept(count, false);
     std::vector<int> queue;
@@ -67,7 +65,7 @@ std::vector<std::vector<bool>> Model::traced(const z3::model &m, std::vector<boo
     edges_kept.assign(edges.size(), false);
     for (int e = 0; e < (int)edges.size(); ++e)
         edges_kept[e] = in_use[e] && kept[edges[e].a] && kept[edges[e].b];
-    return {kept};
+    return kept;
 }
 
 Layout Model::draw(const z3::model &m, int sites) {
@@ -172,7 +170,7 @@ Layout Model::draw(const z3::model &m, int sites) {
     // wires
     std::map<int, std::vector<bool>> kept_nodes, kept_edges;
     for (int n : routed) {
-        kept_nodes[n] = traced(m, kept_edges[n], n)[0];
+        kept_nodes[n] = drawn_wires(m, kept_edges[n], n);
         for (int v = 0; v < (int)nodes.size(); ++v) {
             if (!kept_nodes[n][v])
                 continue;
@@ -259,56 +257,6 @@ Layout Model::draw(const z3::model &m, int sites) {
     l.properties.push_back({"LEFsite", tpl.site});
     l.properties.push_back({"LEFsymmetry", "X Y"});
     return l;
-}
-
-// a port whose chosen pin runs all stand on metal joined to nothing (a flow cycle that z3 closed
-// through the run) has no pin; each such piece is excluded exactly, by its own wires together with
-// the wires that would join it, and the width is asked again
-std::vector<z3::expr> Model::loose_pins(const z3::model &m) {
-    std::vector<z3::expr> cuts;
-    for (auto &[n, list] : runs) {
-        std::vector<bool> edges_kept;
-        auto kept = traced(m, edges_kept, n)[0];
-        bool joined = false;
-        for (const Run &run : list)
-            if (truth(m, run.chosen) && kept[node(LI1, run.col, run.track)])
-                joined = true;
-        if (joined)
-            continue;
-
-        std::vector<int> parent(nodes.size());
-        for (size_t v = 0; v < nodes.size(); ++v)
-            parent[v] = (int)v;
-        std::function<int(int)> find = [&](int v) { return parent[v] == v ? v : parent[v] = find(parent[v]); };
-        for (int e = 0; e < (int)edges.size(); ++e)
-            if (truth(m, UE[n][e]))
-                parent[find(edges[e].a)] = find(edges[e].b);
-        std::map<int, std::vector<int>> pieces;
-        for (int v = 0; v < (int)nodes.size(); ++v)
-            if (truth(m, UN[n][v]) && !kept[v])
-                pieces[find(v)].push_back(v);
-        for (auto &[id, members] : pieces) {
-            bool anchored = false;
-            for (int v : members)
-                anchored = anchored || find(v) != id;
-            std::set<int> inside(members.begin(), members.end());
-            std::vector<z3::expr> pattern;
-            for (int v : members) {
-                pattern.push_back(UN[n][v]);
-                pattern.push_back(!forced_node[n][v]);
-                for (int e : incident[v]) {
-                    bool within = inside.count(edges[e].a) && inside.count(edges[e].b);
-                    pattern.push_back(within && truth(m, UE[n][e]) ? UE[n][e] : !UE[n][e]);
-                }
-            }
-            bool rail = false;
-            for (int v : members)
-                rail = rail || (nodes[v].layer == LI1 && (nodes[v].track == 0 || nodes[v].track == tpl.track_count - 1));
-            if (!anchored && !rail)
-                cuts.push_back(!all(pattern));
-        }
-    }
-    return cuts;
 }
 
 }

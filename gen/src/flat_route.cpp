@@ -328,8 +328,6 @@ void Model::connect() {
 
         // flows
         std::vector<std::vector<z3::expr>> on_edge(edges.size());
-        paths[n].assign(terminals.size(), {});
-        starts[n] = root;
         for (size_t k = 0; k < terminals.size(); ++k) {
             std::vector<std::vector<z3::expr>> ins(count), outs(count);
             for (int e = 0; e < (int)edges.size(); ++e) {
@@ -348,7 +346,6 @@ void Model::connect() {
                     outs[from].push_back(f);
                     ins[to].push_back(f);
                     on_edge[e].push_back(f);
-                    paths[n][k].push_back({f, from, to, e});
                     add_route(z3::implies(f, UE[n][e]));
                 }
             }

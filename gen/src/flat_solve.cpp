@@ -106,16 +106,7 @@ CellResult generate_flat(const Subckt &s, const Settings &settings, const Templa
                 continue;
             relaxed = sites;
         }
-        bool routed = check(model.ctx, model.joint, within, sites, width, count, checks, settings.verbose) == z3::sat;
-        while (routed) {
-            auto cuts = model.loose_pins(model.joint.get_model());
-            if (cuts.empty())
-                break;
-            for (auto &cut : cuts)
-                model.add_route(cut);
-            routed = check(model.ctx, model.joint, within, sites, width, count, checks, settings.verbose) == z3::sat;
-        }
-        if (!routed)
+        if (check(model.ctx, model.joint, within, sites, width, count, checks, settings.verbose) == z3::unsat)
             continue;
 
         CellResult result;
