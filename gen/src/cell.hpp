@@ -25,12 +25,27 @@ struct CheckReport {
     long used = 0;
 };
 
+// what the drawn layout holds, counted the way the contact report and the margin figures count it
+struct ContactCount {
+    int connections = 0;
+    int with_two = 0;
+    int single_where_two_fit = 0;
+    int single_where_one_fits = 0;
+};
+
+struct Figures {
+    ContactCount diff, poly, mcon;
+    int li1_minimum = 0, li1_relaxed = 0;
+    int met1_minimum = 0, met1_relaxed = 0;
+};
+
 struct CellResult {
     Layout layout;
     int sites = 0;
     int transistors = 0;
     std::vector<StageReport> stages;
     std::vector<CheckReport> checks;
+    Figures figures;
 };
 
 // rails, wells and implants that every cell carries
@@ -40,6 +55,7 @@ std::string port_class(const Subckt &s, const std::string &port);
 void add_port_label(Layout &l, const Subckt &s, const std::string &net, const std::string &layer, const Rect &box,
                     const std::string &port_class, const std::string &use, bool abutment = false);
 
+void count_rails(ContactCount &mcon, const Template &t, long width);
 CellResult generate_fixed(const Subckt &s, const Settings &settings, const Template &t);
 CellResult generate_flat(const Subckt &s, const Settings &settings, const Template &t);
 

@@ -64,6 +64,24 @@ void draw_frame(Layout &l, const Template &t, const Subckt &s, bool implants) {
     }
 }
 
+// each rail's li1 and met1 meet in one connection with an mcon a site
+void count_rails(ContactCount &mcon, const Template &t, long width) {
+    long cut = t.rule("ct.1") / 2;
+    int cuts = 0;
+    for (long x = t.rail_mcon_offset; x + cut <= width; x += t.rail_mcon_pitch)
+        cuts++;
+    long room = width - 2 * (cut + t.rule("m1.5"));
+    for (int rail = 0; rail < 2; ++rail) {
+        mcon.connections++;
+        if (cuts >= 2)
+            mcon.with_two++;
+        else if (room >= t.rule("ct.1") + t.rule("ct.2"))
+            mcon.single_where_two_fit++;
+        else
+            mcon.single_where_one_fits++;
+    }
+}
+
 CellResult generate_fixed(const Subckt &s, const Settings &settings, const Template &t) {
     if (!s.devices.empty())
         throw InputError(s.file, s.devices.front().line, "a " + settings.mode + " cell holds no devices");
@@ -106,6 +124,11 @@ CellResult generate_fixed(const Subckt &s, const Settings &settings, const Templ
                 l.add(tie.cont, centred(first + pitch * i, y, cut, cut));
             long left = first - cut, right = first + pitch * (count - 1) + cut;
             l.add(tie.diff, {left, y - cut - enclose, right, y + cut + enclose});
+            r.figures.diff.connections++;
+            if (count >= 2)
+                r.figures.diff.with_two++;
+            else
+                r.figures.diff.single_where_one_fits++;
             long ext = t.rule("li.5");
             if (tie.track == t.li1_low)
                 l.add("locali", {li_keep, t.rail_li1_top, l.width - li_keep, y + cut + ext});
@@ -120,6 +143,7 @@ CellResult generate_fixed(const Subckt &s, const Settings &settings, const Templ
         l.properties.push_back({"MASKHINTS_PSDM", "0 0 " + w + " " + std::to_string(low) + " 0 " + b + " " + w + " " + std::to_string(high)});
         l.properties.push_back({"MASKHINTS_NSDM", "0 " + std::to_string(low) + " " + w + " " + b + " 0 " + std::to_string(high) + " " + w + " " + h});
     }
+    count_rails(r.figures.mcon, t, l.width);
     l.properties.push_back({"LEFsite", t.site});
     l.properties.push_back({"LEFsymmetry", "X Y"});
     return r;

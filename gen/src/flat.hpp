@@ -105,6 +105,12 @@ public:
     std::map<int, std::vector<z3::expr>> forced_node, forced_edge;
     std::map<int, std::vector<Run>> runs;
 
+    // objectives: two contacts on every connection that can take them, and no spacing at the
+    // kit minimum on li1 or met1; each is an assumption, so a layout that meets it proves it
+    std::vector<z3::expr> double_gate;                  // gate column
+    z3::expr contacts_goal{ctx}, margin_goal{ctx};
+    Figures figures;
+
     void classify_nets();
     void build();
     z3::expr width_within(int sites);
@@ -157,6 +163,9 @@ private:
     void route();
     void pins();
     void connect();
+    void objectives();
+    Figures tally(const z3::model &m, const std::map<int, std::vector<bool>> &kept_nodes,
+                  const std::map<int, std::vector<bool>> &kept_edges, int sites);
 };
 
 long value_of(const z3::model &m, const z3::expr &e);

@@ -153,18 +153,25 @@ Layout Model::draw(const z3::model &m, int sites) {
         }
     }
 
-    // poly: one line a column from the lower device's end cap to the upper one's, through the pad
+    // poly: one line a column from the lower device's end cap to the upper one's, through the pad;
+    // a pad with two contacts holds them on the two pad tracks
     for (int c = 0; c < S; ++c) {
         int n = at[NROW][c], p = at[PROW][c];
         if (n < 0 && p < 0)
             continue;
-        long pad_low = tpl.gate_contact_y - pad_half_y, pad_high = tpl.gate_contact_y + pad_half_y;
+        std::vector<long> cuts = {tpl.gate_contact_y};
+        if (truth(m, double_gate[c]))
+            cuts = {tpl.track_y(tpl.pad_tracks[0]), tpl.track_y(tpl.pad_tracks[1])};
+        long pad_low = cuts.front() - pad_half_y, pad_high = cuts.back() + pad_half_y;
         long bottom = n >= 0 ? tpl.n_diff_top - dev(n).width - endcap : pad_low;
         long top = p >= 0 ? tpl.p_diff_bottom + dev(p).width + endcap : pad_high;
         l.add("poly", {gx(c) - gate_half, bottom, gx(c) + gate_half, top});
-        l.add("poly", centred(gx(c), tpl.gate_contact_y, pad_half_x, pad_half_y));
-        l.add("polycont", centred(gx(c), tpl.gate_contact_y, cut, cut));
-        l.add("locali", {gx(c) - cut, tpl.gate_contact_y - cut, gx(c) + cut, tpl.gate_contact_y + cut});
+        l.add("poly", {gx(c) - pad_half_x, pad_low, gx(c) + pad_half_x, pad_high});
+        for (long y : cuts)
+            l.add("polycont", centred(gx(c), y, cut, cut));
+        long li_low = cuts.size() > 1 ? cuts.front() - cut - li_ext : tpl.gate_contact_y - cut;
+        long li_high = cuts.size() > 1 ? cuts.back() + cut + li_ext : tpl.gate_contact_y + cut;
+        l.add("locali", {gx(c) - cut, li_low, gx(c) + cut, li_high});
     }
 
     // wires
@@ -252,6 +259,8 @@ Layout Model::draw(const z3::model &m, int sites) {
                     break;
                 }
     }
+
+    figures = tally(m, kept_nodes, kept_edges, sites);
 
     l.properties.push_back({"LEFclass", "CORE"});
     l.properties.push_back({"LEFsite", tpl.site});

@@ -378,6 +378,7 @@ void Model::build() {
     route();
     pins();
     connect();
+    objectives();
 }
 
 }

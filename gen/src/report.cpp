@@ -74,6 +74,21 @@ std::string report_json(const CellResult &r, const Template &t, const Settings &
     } else {
         o << "  \"kit_sites\": null,\n  \"kit_area_um2\": null,\n";
     }
+    const Figures &f = r.figures;
+    auto kind = [&](const char *name, const ContactCount &c, bool last) {
+        o << "    " << quote(name) << ": {\"connections\": " << c.connections << ", \"with_two\": " << c.with_two
+          << ", \"single_where_two_fit\": " << c.single_where_two_fit << ", \"single_where_one_fits\": " << c.single_where_one_fits
+          << "}" << (last ? "\n" : ",\n");
+    };
+    o << "  \"contacts\": {\n";
+    kind("diff", f.diff, false);
+    kind("poly", f.poly, false);
+    kind("mcon", f.mcon, true);
+    o << "  },\n";
+    o << "  \"spacings\": {\n";
+    o << "    \"li1\": {\"minimum\": " << f.li1_minimum << ", \"relaxed\": " << f.li1_relaxed << "},\n";
+    o << "    \"met1\": {\"minimum\": " << f.met1_minimum << ", \"relaxed\": " << f.met1_relaxed << "}\n";
+    o << "  },\n";
     o << "  \"stages\": [";
     for (size_t i = 0; i < r.stages.size(); ++i) {
         const auto &st = r.stages[i];

@@ -14,7 +14,7 @@ Settings read_settings(const std::string &path) {
     Settings s;
     s.path = path;
     auto line = [](const toml::node &n) { return (int)n.source().begin.line; };
-    static const std::set<std::string> stages = {"placement", "width"};
+    static const std::set<std::string> stages = {"placement", "contacts", "margin"};
 
     for (const auto &[key, value] : root) {
         std::string k(key.str());
@@ -55,7 +55,7 @@ Settings read_settings(const std::string &path) {
     if ((s.mode == "tap" || s.mode == "fill") && s.sites < 1)
         throw InputError(path, 0, "a " + s.mode + " cell needs sites");
     if (s.mode == "flat")
-        for (const char *stage : {"placement", "width"})
+        for (const char *stage : {"placement", "contacts", "margin"})
             if (!s.rlimit.count(stage))
                 throw InputError(path, 0, std::string("rlimit.") + stage + " is missing");
     return s;

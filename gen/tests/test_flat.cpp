@@ -1,6 +1,9 @@
 #include <catch2/catch_test_macros.hpp>
 
+#include <algorithm>
 #include <set>
+
+#include <toml++/toml.hpp>
 
 #include "cell.hpp"
 #include "flat.hpp"
@@ -17,22 +20,49 @@ static gird::CellResult inverter(long rlimit, int max_sites = 62) {
     gird::Settings s;
     s.mode = "flat";
     s.rlimit["placement"] = 2000000;
-    s.rlimit["width"] = rlimit;
+    s.rlimit["contacts"] = rlimit;
+    s.rlimit["margin"] = rlimit;
     return gird::generate_flat(sub, s, t);
 }
 
 TEST_CASE("gird_inv_2 solves to its proven width") {
     auto r = inverter(40000000);
-    CHECK(r.sites == 4);
-    REQUIRE(r.stages.size() == 2);
+    CHECK(r.sites == 5);
+    REQUIRE(r.stages.size() == 4);
     for (const auto &stage : r.stages) {
         CHECK(stage.result == "optimal");
-        CHECK(stage.used > 0);
         CHECK(stage.used <= stage.rlimit);
-        CHECK(stage.value == 4);
     }
+    CHECK(r.stages[0].name == "placement");
+    CHECK(r.stages[0].value == 4);
+    CHECK(r.stages[1].name == "contacts");
+    CHECK(r.stages[1].used > 0);
+    CHECK(r.stages[2].name == "margin");
+    CHECK(r.stages[2].value == 0);
+    CHECK(r.stages[3].name == "width");
+    CHECK(r.stages[3].value == 5);
     REQUIRE(!r.checks.empty());
     CHECK(r.checks.back().answer == "sat");
+}
+
+TEST_CASE("every connection of gird_inv_2 that can take two contacts has two") {
+    auto r = inverter(40000000);
+    const auto &f = r.figures;
+    for (const auto *kind : {&f.diff, &f.poly, &f.mcon}) {
+        CHECK(kind->single_where_two_fit == 0);
+        CHECK(kind->with_two + kind->single_where_one_fits == kind->connections);
+    }
+    CHECK(r.stages[1].value == f.diff.with_two + f.poly.with_two + f.mcon.with_two);
+    CHECK(f.li1_minimum == 0);
+    CHECK(f.met1_minimum == 0);
+
+    // each gate column holds two poly contacts on the pad tracks
+    auto t = project_template();
+    CHECK(r.layout.layers.at("polycont").size() == 2 * (size_t)f.poly.connections);
+    for (const auto &c : r.layout.layers.at("polycont")) {
+        long y = (c.y1 + c.y2) / 2;
+        CHECK((y == t.track_y(t.pad_tracks[0]) || y == t.track_y(t.pad_tracks[1])));
+    }
 }
 
 TEST_CASE("step distances follow the template's rules") {
@@ -96,7 +126,8 @@ TEST_CASE("an rlimit too small and a template with no room give no layout") {
 }
 
 TEST_CASE("unequal neighbours share diffusion with a notch") {
-    // two columns fill the least width, so the series pair of unequal nfets must share its inner node
+    // two columns at the least width, asked without the objectives, so the series pair of unequal
+    // nfets must share its inner node
     auto t = project_template();
     std::string spice = scratch("gird_notch.spice",
                                 ".subckt gird_notch A B Y VGND VNB VPB VPWR\n"
@@ -111,10 +142,15 @@ TEST_CASE("unequal neighbours share diffusion with a notch") {
     gird::read_directions(model, sub);
     gird::Settings s;
     s.mode = "flat";
-    s.rlimit["placement"] = 2000000;
-    s.rlimit["width"] = 50000000;
-    auto r = gird::generate_flat(sub, s, t);
-    REQUIRE(r.sites == 4);
+    gird::flat::Model m(sub, s, t, 2);
+    m.classify_nets();
+    m.build();
+    z3::expr within = m.width_within(4);
+    z3::expr_vector assumptions(m.ctx);
+    assumptions.push_back(within);
+    REQUIRE(m.joint.check(assumptions) == z3::sat);
+    gird::CellResult r;
+    r.layout = m.draw(m.joint.get_model(), 4);
     auto d = gird::flat::distances(t);
 
     int notches = 0;
@@ -142,4 +178,73 @@ TEST_CASE("unequal neighbours share diffusion with a notch") {
             }
     }
     CHECK(notches > 0);
+}
+
+// the least width of the placement and routing model alone, asked without the objectives
+static int least_width(const std::string &folder, const std::string &cell) {
+    auto t = project_template();
+    auto sub = gird::read_subckt(folder + "/" + cell + ".spice", cell, t);
+    gird::read_directions(folder + "/" + cell + ".v", sub);
+    gird::Settings s;
+    s.mode = "flat";
+    gird::flat::Model first(sub, s, t, 1);
+    first.classify_nets();
+    int rows = 0;
+    for (auto kind : {gird::Kind::N, gird::Kind::P})
+        rows = std::max(rows, (int)std::count_if(sub.devices.begin(), sub.devices.end(),
+                                                 [&](const gird::Device &d) { return d.kind == kind; }));
+    for (int sites = first.lower_bound(); sites <= t.max_sites; ++sites) {
+        int columns = first.columns_within(sites);
+        if (columns < rows)
+            continue;
+        gird::flat::Model m(sub, s, t, columns);
+        m.classify_nets();
+        m.build();
+        z3::expr_vector assumptions(m.ctx);
+        assumptions.push_back(m.width_within(sites));
+        if (m.joint.check(assumptions) == z3::sat)
+            return sites;
+    }
+    return -1;
+}
+
+static int hand_sites(const std::string &file, const std::string &table) {
+    auto root = toml::parse_file(source_dir() + "/" + file);
+    auto node = table.empty() ? root["sites"] : root[table]["sites"];
+    return (int)node.value_or<int64_t>(-1);
+}
+
+TEST_CASE("the width model alone meets the hand counts") {
+    CHECK(least_width(source_dir() + "/cells/gird_inv_2", "gird_inv_2") == hand_sites("tests/cases/inv2_width.toml", ""));
+    for (const char *cell : {"gird_case_nand2", "gird_case_oai21"})
+        CHECK(least_width(source_dir() + "/tests/cases/gen/" + cell, cell) ==
+              hand_sites("tests/cases/gen/hand_widths.toml", cell));
+}
+
+TEST_CASE("a second z3 solver finds no layout of gird_inv_2 in 4 sites with every contact doubled") {
+    // girdgen refutes 4 sites in the SAT core; the same constraints go to z3's default solver here
+    auto t = project_template();
+    auto sub = gird::read_subckt(source_dir() + "/cells/gird_inv_2/gird_inv_2.spice", "gird_inv_2", t);
+    gird::read_directions(source_dir() + "/cells/gird_inv_2/gird_inv_2.v", sub);
+    gird::Settings s;
+    s.mode = "flat";
+    gird::flat::Model first(sub, s, t, 1);
+    first.classify_nets();
+    gird::flat::Model m(sub, s, t, first.columns_within(4));
+    m.classify_nets();
+    m.build();
+    z3::expr within = m.width_within(4);
+    z3::solver other(m.ctx);
+    for (unsigned i = 0; i < m.stated.size(); ++i)
+        other.add(m.stated[i]);
+    other.add(within);
+    other.add(m.contacts_goal);
+    CHECK(other.check() == z3::unsat);
+
+    // and without the objective it does find one, the width girdgen proves for the model alone
+    z3::solver plain(m.ctx);
+    for (unsigned i = 0; i < m.stated.size(); ++i)
+        plain.add(m.stated[i]);
+    plain.add(within);
+    CHECK(plain.check() == z3::sat);
 }

@@ -3,7 +3,8 @@
 # columns is at least 2 x 0.31 + 2m x 0.245 + (m - 1) x 0.02 wide: 0.31 from each cell edge to the
 # outer contact centre, 0.245 from a contact centre to a gate centre, and 0.02 more on each gate
 # pitch, which the poly pads hold at 0.51 (see tests/cases/inv2_width.toml for the rules)
-# girdgen draws each case at its bound, so the bound is the least width
+# these are the least widths of the width model alone, which the Catch2 tests ask without the
+# objectives; the objectives can only widen a cell
 
 # 2 columns: 0.62 + 0.98 + 0.02 = 1.62, more than 3 sites (1.38)
 [gird_case_nand2]
@@ -21,7 +22,7 @@ sites = 4
 # the gate pitch needs 0.51, 0.16 more, leaving 0.01
 # each outer pad's pin then reaches its outer gap (a step of 0.30, 0.055 more) or the gap towards
 # the middle (0.37 against the middle pad or its pin), and either costs more than the 0.01 left,
-# so 5 sites have no layout, and girdgen draws the cell in 6 (2.76)
+# so 5 sites have no layout, and the width model alone draws the cell in 6 (2.76)
 [gird_case_oai21]
 transistors = 6
 sites = 6

@@ -3,4 +3,5 @@ kit_cell = "sky130_fd_sc_hd__inv_1"
 
 [rlimit]
 placement = 2000000
-width = 40000000
+contacts = 40000000
+margin = 40000000

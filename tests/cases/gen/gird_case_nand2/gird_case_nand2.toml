@@ -2,4 +2,5 @@ mode = "flat"
 
 [rlimit]
 placement = 50000000
-width = 50000000
+contacts = 50000000
+margin = 50000000

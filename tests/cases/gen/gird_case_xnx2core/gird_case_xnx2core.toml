@@ -2,4 +2,5 @@ mode = "flat"
 
 [rlimit]
 placement = 200000000
-width = 200000000
+contacts = 200000000
+margin = 200000000

@@ -2,4 +2,5 @@ mode = "flat"
 
 [rlimit]
 placement = 1000000000
-width = 1000000000
+contacts = 1000000000
+margin = 1000000000

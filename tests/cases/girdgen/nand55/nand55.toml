@@ -3,4 +3,5 @@ mode = "flat"
 
 [rlimit]
 placement = 1000000
-width = 1000000
+contacts = 1000000
+margin = 1000000

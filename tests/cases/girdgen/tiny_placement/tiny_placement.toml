@@ -2,4 +2,5 @@ mode = "flat"
 
 [rlimit]
 placement = 100
-width = 40000000
+contacts = 40000000
+margin = 40000000

@@ -3,4 +3,5 @@ kit_cell = "sky130_fd_sc_hd__inv_2"
 
 [rlimit]
 placement = 2000000
-width = 1000
+contacts = 1000
+margin = 1000

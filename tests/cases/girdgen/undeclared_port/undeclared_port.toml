@@ -2,5 +2,6 @@ mode = "flat"
 kit_cell = "sky130_fd_sc_hd__inv_1"
 
 [rlimit]
-width = 40000000
+contacts = 40000000
+margin = 40000000
 placement = 40000000

@@ -4,4 +4,5 @@ kit_cell = "sky130_fd_sc_hd__inv_2"
 
 [rlimit]
 placement = 2000000
-width = 40000000
+contacts = 40000000
+margin = 40000000

@@ -2,6 +2,7 @@ mode = "flat"
 kit_cell = "sky130_fd_sc_hd__inv_2"
 
 [rlimit]
-width = 40000000
+contacts = 40000000
+margin = 40000000
 colour = 1000
 placement = 2000000

@@ -1,0 +1,219 @@
+#include <algorithm>
+#include <numeric>
+
+#include "flat.hpp"
+
+namespace gird::flat {
+
+void Model::objectives() {
+    int tracks = tpl.track_count;
+    contacts_goal = bool_var("goal_contacts");
+    margin_goal = bool_var("goal_margin");
+
+    // a second gate contact stacks on the other pad track; li.5 then carries the li1 0.08 past
+    // both, so the nodes just beyond stay empty and a node beside them keeps the li1 pitch
+    int low = tpl.pad_tracks[0], high = tpl.pad_tracks[1];
+    for (int c = 0; c < S; ++c) {
+        int col = 2 * c + 1;
+        z3::expr two = bool_var("gate2_" + std::to_string(c));
+        double_gate.push_back(two);
+        add_route(z3::implies(two, used[c]));
+        for (int beyond : {low - 1, high + 1}) {
+            if (has_node(LI1, col, beyond))
+                add_route(z3::implies(two, !present(node(LI1, col, beyond))));
+            for (int gap : {col - 1, col + 1})
+                if (has_node(LI1, gap, beyond))
+                    add_route(z3::implies(two && present(node(LI1, gap, beyond)), at_least(std::min(col, gap), dist.li1_pitch)));
+        }
+        add_route(z3::implies(contacts_goal && used[c], two));
+    }
+
+    // an mcon pairs with one on the same track in the next gap column, joined on li1 and met1
+    auto pair = [&](int n, int col, int other, int t) {
+        int lo = std::min(col, other);
+        return UE[n][find_edge(node(LI1, col, t), node(MET1, col, t))] &&
+               UE[n][find_edge(node(LI1, other, t), node(MET1, other, t))] &&
+               UE[n][find_edge(node(LI1, lo, t), node(LI1, lo + 1, t))] &&
+               UE[n][find_edge(node(LI1, lo + 1, t), node(LI1, lo + 2, t))] &&
+               UE[n][find_edge(node(MET1, lo, t), node(MET1, lo + 2, t))];
+    };
+    for (int col = 0; col < K; col += 2)
+        for (int t = tpl.met1_low; t <= tpl.met1_high; ++t) {
+            int e = find_edge(node(LI1, col, t), node(MET1, col, t));
+            for (int n : routed) {
+                std::vector<z3::expr> partners;
+                for (int other : {col - 2, col + 2})
+                    if (other >= 0 && other < K)
+                        partners.push_back(pair(n, col, other, t));
+                add_route(z3::implies(contacts_goal && UE[n][e], any(partners)));
+            }
+        }
+
+    // li1 on neighbouring tracks of one column, the rails included, belongs to one net or stands alone
+    for (int col = 0; col < K; ++col)
+        for (int t = 0; t + 1 < tracks; ++t) {
+            bool low_rail = t == 0, high_rail = t + 1 == tracks - 1;
+            if (low_rail && high_rail)
+                continue;
+            if (low_rail) {
+                if (has_node(LI1, col, t + 1)) {
+                    int up = node(LI1, col, t + 1);
+                    add_route(z3::implies(margin_goal && present(up), UN[vgnd][up]));
+                }
+            } else if (high_rail) {
+                if (has_node(LI1, col, t)) {
+                    int down = node(LI1, col, t);
+                    add_route(z3::implies(margin_goal && present(down), UN[vpwr][down]));
+                }
+            } else if (has_node(LI1, col, t) && has_node(LI1, col, t + 1)) {
+                int down = node(LI1, col, t), up = node(LI1, col, t + 1);
+                for (int n : routed)
+                    add_route(z3::implies(margin_goal && UN[n][down] && present(up), UN[n][up]));
+            }
+        }
+
+    // an mcon's met1 pad stands 0.155 from met1 on the next track, under m1.2 plus the margin
+    for (int col = 0; col < K; col += 2)
+        for (int t = tpl.met1_low; t <= tpl.met1_high; ++t) {
+            int e = find_edge(node(LI1, col, t), node(MET1, col, t));
+            for (int other : {t - 1, t + 1}) {
+                if (!has_node(MET1, col, other))
+                    continue;
+                int v = node(MET1, col, other);
+                for (int n : routed)
+                    add_route(z3::implies(margin_goal && UE[n][e] && present(v), UN[n][v]));
+            }
+        }
+}
+
+// the counts of the drawn layout, in the units of the contact report and the margin figures
+Figures Model::tally(const z3::model &m, const std::map<int, std::vector<bool>> &kept_nodes,
+                     const std::map<int, std::vector<bool>> &kept_edges, int sites) {
+    Figures f;
+    int tracks = tpl.track_count;
+    std::vector<int> net_at(nodes.size(), -1);
+    for (auto &[n, kept] : kept_nodes)
+        for (size_t v = 0; v < kept.size(); ++v)
+            if (kept[v])
+                net_at[v] = n;
+    auto kept_edge = [&](int n, int a, int b) {
+        if (n < 0)
+            return false;
+        int e = find_edge(a, b);
+        return e >= 0 && kept_edges.at(n)[e];
+    };
+
+    // diffusion strips: stacked on every track the devices beside them hold
+    for (int r = 0; r < 2; ++r)
+        for (int g = 0; g <= S; ++g) {
+            if (!truth(m, contact[r][g]))
+                continue;
+            int on = 0;
+            for (auto &s : strip[r][g])
+                on += truth(m, s);
+            f.diff.connections++;
+            if (on >= 2)
+                f.diff.with_two++;
+            else
+                f.diff.single_where_one_fits++;
+        }
+
+    // gate contacts
+    for (int c = 0; c < S; ++c) {
+        if (!truth(m, used[c]))
+            continue;
+        f.poly.connections++;
+        if (truth(m, double_gate[c]))
+            f.poly.with_two++;
+        else
+            f.poly.single_where_two_fit++;
+    }
+
+    // mcons joined along a track form one connection; the rails are one each
+    for (int t = tpl.met1_low; t <= tpl.met1_high; ++t) {
+        int run = 0, run_net = -1;
+        auto close = [&]() {
+            if (run == 0)
+                return;
+            f.mcon.connections++;
+            if (run >= 2)
+                f.mcon.with_two++;
+            else
+                f.mcon.single_where_two_fit++;
+            run = 0;
+        };
+        for (int col = 0; col < K; col += 2) {
+            int li = node(LI1, col, t), metal = node(MET1, col, t);
+            int n = net_at[metal];
+            bool cut = n >= 0 && kept_edge(n, li, metal);
+            if (!cut) {
+                close();
+                continue;
+            }
+            bool joined = run > 0 && run_net == n && kept_edge(n, node(LI1, col - 2, t), node(LI1, col - 1, t)) &&
+                          kept_edge(n, node(LI1, col - 1, t), li) && kept_edge(n, node(MET1, col - 2, t), metal);
+            if (!joined)
+                close();
+            run++;
+            run_net = n;
+        }
+        close();
+    }
+    count_rails(f.mcon, tpl, sites * tpl.site_width);
+
+    // li1 across neighbouring tracks (the rails run the full width) and across neighbouring columns
+    auto li1_net = [&](int col, int t) {
+        if (t == 0)
+            return vgnd;
+        if (t == tracks - 1)
+            return vpwr;
+        return has_node(LI1, col, t) ? net_at[node(LI1, col, t)] : -1;
+    };
+    auto joined_along = [&](int n, int col, int t) {
+        if (t == 0 || t == tracks - 1)
+            return true;
+        return has_node(LI1, col - 1, t) && has_node(LI1, col, t) && kept_edge(n, node(LI1, col - 1, t), node(LI1, col, t));
+    };
+    for (int t = 0; t + 1 < tracks; ++t) {
+        bool facing_before = false;
+        for (int col = 0; col < K; ++col) {
+            int down = li1_net(col, t), up = li1_net(col, t + 1);
+            bool facing = down >= 0 && up >= 0 && down != up;
+            bool continues = facing && facing_before && joined_along(down, col, t) && joined_along(up, col, t + 1);
+            if (facing && !continues)
+                f.li1_minimum++;
+            facing_before = facing;
+        }
+    }
+    auto joined_up = [&](int n, int col, int t) {
+        return has_node(LI1, col, t - 1) && kept_edge(n, node(LI1, col, t - 1), node(LI1, col, t));
+    };
+    for (int col = 0; col + 1 < K; ++col) {
+        bool facing_before = false;
+        for (int t = 1; t + 1 < tracks; ++t) {
+            int left = li1_net(col, t), right = li1_net(col + 1, t);
+            bool facing = left >= 0 && right >= 0 && left != right;
+            bool continues = facing && facing_before && joined_up(left, col, t) && joined_up(right, col + 1, t);
+            if (facing && !continues)
+                f.li1_relaxed++;
+            facing_before = facing;
+        }
+    }
+
+    // met1 pads beside met1 of another net on the next track
+    for (int col = 0; col < K; col += 2)
+        for (int t = tpl.met1_low; t <= tpl.met1_high; ++t) {
+            int n = net_at[node(MET1, col, t)];
+            if (n < 0 || !kept_edge(n, node(LI1, col, t), node(MET1, col, t)))
+                continue;
+            for (int other : {t - 1, t + 1})
+                if (has_node(MET1, col, other)) {
+                    int o = net_at[node(MET1, col, other)];
+                    if (o >= 0 && o != n)
+                        f.met1_minimum++;
+                }
+        }
+    return f;
+}
+
+}
