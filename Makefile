@@ -7,6 +7,7 @@ NPROC := $(shell nproc)
 CELLS := $(sort $(patsubst cells/%/,%,$(wildcard cells/gird_*/)))
 
 GIRDGEN := build/girdgen/girdgen
+GIRDCHECK := build/girdgen/girdcheck
 VENV_PYTHON := build/venv/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -22,7 +23,7 @@ $(error PDK_ROOT is not set: export PDK_ROOT as the folder that holds sky130A)
 endif
 endif
 
-.PHONY: all deps girdgen gen views extract sampler test promote signoff clean FORCE
+.PHONY: all deps girdgen gen views extract sampler test promote signoff contacts margins contacts-kit clean FORCE
 
 all: gen views extract sampler
 
@@ -96,7 +97,21 @@ build/sampler/sampler.md: build/sampler/final.def block/taps.py template/gird.to
 	  --template template/gird.toml --tap gird_tap_1 --out $@
 
 test: all build/deps.stamp
+	$(MAKE) contacts
 	$(VENV_PYTHON) -m pytest -c pytest.ini
+
+# contact report and margin figures of the layouts in build/mag as they
+# stand; nothing is rebuilt first, so a layout edited there is what they read
+contacts margins:
+	@test -x $(GIRDCHECK) || { echo "$@: $(GIRDCHECK) is missing: run make girdgen" >&2; exit 1; }
+	@compgen -G 'build/mag/*.mag' >/dev/null || { echo "$@: build/mag holds no layouts: run make gen" >&2; exit 1; }
+	@mkdir -p build/check
+	rm -f build/check/$@.json
+	$(GIRDCHECK) $@ --template template/gird.toml build/mag/*.mag --json build/check/$@.json
+
+contacts-kit: | build/deps.stamp
+	$(VENV_PYTHON) scripts/contacts_kit.py --girdcheck $(GIRDCHECK) --template template/gird.toml \
+	  --mag build/mag --out reports/contacts-kit.md
 
 promote: all
 	mkdir -p mag lef

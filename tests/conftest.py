@@ -61,6 +61,11 @@ def girdgen_tests():
 
 
 @pytest.fixture(scope="session")
+def girdcheck():
+    return built("girdcheck")
+
+
+@pytest.fixture(scope="session")
 def generate(girdgen, tmp_path_factory):
     """Copy a cell folder into a fresh folder and run girdgen on it there."""
 

@@ -1,0 +1,13 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< locali >>
+rect 0 0 106 34
+rect 0 0 34
+<< viali >>
+rect 0 0 34 34
+<< labels >>
+<< properties >>
+string FIXED_BBOX 0 0 184 100
+<< end >>

@@ -1,0 +1,8 @@
+magic
+tech sky130A
+magscale 1 1
+timestamp 0
+<< locali >>
+rect 0 0 106 34
+<< labels >>
+<< end >>

@@ -1,0 +1,8 @@
+magic
+tech nokit
+magscale 1 2
+timestamp 0
+<< locali >>
+rect 0 0 106 34
+<< labels >>
+<< end >>

@@ -1,0 +1,12 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< locali >>
+rect 0 0 100 100
+rect 139 0 239 100
+<< labels >>
+rlabel locali 0 0 100 0 A
+<< properties >>
+string FIXED_BBOX 0 0 300 100
+<< end >>

@@ -1,0 +1,15 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< locali >>
+rect 0 0 100 100
+rect 110 30 135 70
+rect 145 0 245 100
+<< labels >>
+rlabel locali 0 0 100 100 0 A
+rlabel locali 110 30 135 70 0 C
+rlabel locali 145 0 245 100 0 B
+<< properties >>
+string FIXED_BBOX 0 0 300 100
+<< end >>
