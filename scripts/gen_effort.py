@@ -17,7 +17,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/gen"
 LIBRARY = ["gird_inv_2", "gird_tap_1", "gird_fill_1"]
-MODELS = ("foundation", "new")
+MODELS = ("foundation", "new", "objectives")
+OBJECTIVE_STAGES = ("placement", "contacts", "margin")
 LEAST_HEADROOM = 2.0
 PROVEN = "optimal"
 
@@ -28,6 +29,10 @@ FOUNDATION_DROPPED = {"spare_columns"}
 
 class EffortError(Exception):
     pass
+
+
+def count_of(value):
+    return isinstance(value, int) and not isinstance(value, bool) and value >= 0
 
 
 def default_cells():
@@ -71,16 +76,25 @@ def given_rlimits(settings, path):
 def settings_for(model, settings, path, override):
     """Settings as the chosen girdgen reads them, with the rlimit of every stage set to override when given."""
     rlimit = given_rlimits(settings, path)
+    flat = settings.get("mode") == "flat"
     if model == "foundation":
         unknown = set(settings) - FOUNDATION_KEYS - FOUNDATION_DROPPED - {"rlimit"}
         if unknown:
             raise EffortError(f"{path}: the foundation model has no setting {', '.join(sorted(unknown))}")
         settings = {key: value for key, value in settings.items() if key in FOUNDATION_KEYS}
-        rlimit = {"width": rlimit["width"]} if "width" in rlimit else {}
-        if settings.get("mode") == "flat" and not rlimit:
-            raise EffortError(f"{path}: a flat cell needs rlimit.width")
+        count = rlimit.get("width", rlimit.get("contacts"))
+        rlimit = {"width": count} if count is not None else {}
+        if flat and not rlimit:
+            raise EffortError(f"{path}: a flat cell needs rlimit.width or rlimit.contacts")
     else:
         settings = {key: value for key, value in settings.items() if key != "rlimit"}
+
+    # the joint problem, asked first by the contacts stage now, was the width stage of the new model
+    if model == "new" and "width" not in rlimit:
+        rlimit = {stage: rlimit[key] for stage, key in (("placement", "placement"), ("width", "contacts"))
+                  if key in rlimit}
+        if flat and "width" not in rlimit:
+            raise EffortError(f"{path}: a flat cell needs rlimit.width or rlimit.contacts")
     if override is not None:
         rlimit = {stage: override for stage in rlimit}
     if rlimit:
@@ -121,9 +135,12 @@ def refusal(returncode, stderr):
             asking = re.search(r"asking (\d+) sites", message)
             where = f" at {asking.group(1)} sites" if asking else ""
             return f"not proven within {reached.group(2)}{where}", reached.group(1)
-        fits = re.search(r"stage (\w+): (no layout fits in \d+ sites)", message)
+        fits = re.search(r"stage (\w+): (no (?:layout|placement) fits in \d+ sites)", message)
         if fits:
             return fits.group(2), fits.group(1)
+        within = re.search(r"stage (\w+): (no layout within \d+ sites .*)", message)
+        if within:
+            return within.group(2), within.group(1)
         return f"exit 3: {message}", None
     if returncode == 2:
         return f"bad input: {message}", None
@@ -140,9 +157,14 @@ def read_report(path, cell):
     stages = report.get("stages") if isinstance(report, dict) else None
     if not isinstance(stages, list) or not all(
             isinstance(stage, dict) and isinstance(stage.get("name"), str)
-            and isinstance(stage.get("rlimit"), int) and isinstance(stage.get("rlimit_used"), int)
+            and count_of(stage.get("rlimit")) and count_of(stage.get("rlimit_used"))
             and isinstance(stage.get("result"), str) for stage in stages):
         raise EffortError(f"{cell}: girdgen report {path} has no valid stages")
+    # a stage at rlimit 0 has no solver call of its own, so it cannot have used any
+    for stage in stages:
+        if stage["rlimit"] == 0 and stage["rlimit_used"] != 0:
+            raise EffortError(f"{cell}: girdgen report {path} gives stage {stage['name']} rlimit 0 but "
+                              f"{stage['rlimit_used']} used")
     for key in ("sites", "transistors"):
         if not isinstance(report.get(key), int):
             raise EffortError(f"{cell}: girdgen report {path} has no {key}")
@@ -175,7 +197,7 @@ def run_cell(folder, girdgen, template, model, override, work_root, timeout, kee
     try:
         cells = work / "cells"
         shutil.copytree(folder, cells / cell)
-        if model == "foundation" or override is not None:
+        if settings != read_settings(settings_path):
             (cells / cell / f"{cell}.toml").write_text(toml_text(settings))
 
         timing = work / "time.txt"
@@ -216,6 +238,9 @@ def run_cell(folder, girdgen, template, model, override, work_root, timeout, kee
         record["sites"] = report["sites"]
         record["z3_version"] = report.get("z3_version")
         for stage in report["stages"]:
+            if stage["rlimit"] == 0 and record["rlimit"].get(stage["name"]):
+                raise EffortError(f"{cell}: girdgen report gives stage {stage['name']} rlimit 0, "
+                                  f"but the settings gave it {record['rlimit'][stage['name']]}")
             record["rlimit"][stage["name"]] = stage["rlimit"]
             record["used"][stage["name"]] = stage["rlimit_used"]
         unproven = [stage for stage in report["stages"] if stage["result"] != PROVEN]
@@ -268,12 +293,14 @@ def measure(args):
     template = Path(args.template).resolve()
     if not template.is_file():
         raise EffortError(f"{template}: no template there")
-    if args.work:
-        Path(args.work).mkdir(parents=True, exist_ok=True)
+    # girdgen runs inside its work folder, so a relative --work would point elsewhere from there
+    work_root = Path(args.work).resolve() if args.work else None
+    if work_root:
+        work_root.mkdir(parents=True, exist_ok=True)
 
     def one(folder):
         try:
-            record = run_cell(folder, girdgen, template, args.model, overrides[folder.name], args.work,
+            record = run_cell(folder, girdgen, template, args.model, overrides[folder.name], work_root,
                               args.timeout, args.keep)
         except EffortError as error:
             record = blank_record(folder.name, args.model)
@@ -305,9 +332,10 @@ def measure(args):
 
 RECORD_KEYS = {"cell": str, "model": str, "transistors": (int, type(None)), "rlimit": dict, "used": dict,
                "outcome": str, "proven": bool}
+LEVER_MODELS = ("new", "objectives")
 
 
-def load_run(path, model):
+def load_run(path, models):
     try:
         run = json.loads(Path(path).read_text())
     except OSError as error:
@@ -316,52 +344,89 @@ def load_run(path, model):
         raise EffortError(f"{path}: not JSON ({error})")
     if not isinstance(run, dict) or not isinstance(run.get("cells"), list) or not isinstance(run.get("command"), str):
         raise EffortError(f"{path}: not a gen_effort run (no cells list or command)")
-    if run.get("model") != model:
-        raise EffortError(f"{path}: a run of the {run.get('model')} model, not of the {model} model")
+    if run.get("model") not in models:
+        raise EffortError(f"{path}: a run of the {run.get('model')} model, not of the {' or '.join(models)} model")
     for record in run["cells"]:
         if not isinstance(record, dict) or not all(isinstance(record.get(key), kind)
                                                    for key, kind in RECORD_KEYS.items()):
             raise EffortError(f"{path}: a cell record lacks one of {', '.join(RECORD_KEYS)}")
+        cell = record["cell"]
         for stage, count in record["rlimit"].items():
-            if not isinstance(count, int) or count <= 0:
-                raise EffortError(f"{path}: {record['cell']}: rlimit.{stage} is not a positive count")
+            if not count_of(count):
+                raise EffortError(f"{path}: {cell}: rlimit.{stage} is not a count")
             used = record["used"].get(stage)
-            if record["proven"] and (not isinstance(used, int) or isinstance(used, bool) or used < 0):
-                raise EffortError(f"{path}: {record['cell']}: proven without a count for stage {stage}")
+            if count == 0 and not (count_of(used) and used == 0):
+                raise EffortError(f"{path}: {cell}: stage {stage} has no rlimit of its own but used {used!r}")
+            if record["proven"] and not count_of(used):
+                raise EffortError(f"{path}: {cell}: proven without a count for stage {stage}")
+        if record["rlimit"] and not budgeted(record):
+            raise EffortError(f"{path}: {cell}: none of its stages has an rlimit of its own")
     return run
 
 
+def load_objectives(path):
+    run = load_run(path, ("objectives",))
+    for record in run["cells"]:
+        other = [stage for stage in budgeted(record) if stage not in OBJECTIVE_STAGES]
+        if other:
+            raise EffortError(f"{path}: {record['cell']}: stage {', '.join(other)} is not a stage of the "
+                              f"objectives model")
+    return run
+
+
+def budgeted(record):
+    """The stages with an rlimit of their own. The width stage of the objectives model has none."""
+    return [stage for stage, given in record["rlimit"].items() if given > 0]
+
+
 def headroom(record):
-    """The least ratio of rlimit given to rlimit used over the stages of a proven cell, None without stages."""
-    ratios = [record["rlimit"][stage] / max(record["used"][stage], 1) for stage in record["rlimit"]]
+    """The least ratio of rlimit given to rlimit used over the budgeted stages of a proven cell, None without."""
+    ratios = [record["rlimit"][stage] / max(record["used"][stage], 1) for stage in budgeted(record)]
     return min(ratios) if ratios else None
+
+
+def judge(record):
+    """The headroom column of a cell, and whether the cell fails the effort check."""
+    if record is None:
+        return "not run", True
+    if not record["proven"]:
+        return "not proven", True
+    ratio = headroom(record)
+    if ratio is None:
+        return "no solver stage", False
+    if ratio < LEAST_HEADROOM:
+        return f"**{ratio:.1f}, below {LEAST_HEADROOM:g}**", True
+    return f"{ratio:.1f}", False
 
 
 def mega(count):
     return f"{count / 1e6:.2f}".rstrip("0").rstrip(".") + " M"
 
 
+def stage_text(record, stage):
+    if stage not in record["rlimit"]:
+        return ""
+    given, used = record["rlimit"][stage], record["used"].get(stage)
+    if count_of(used):
+        return f"{mega(used)} of {mega(given)}"
+    if used is None:
+        return f"unreported of {mega(given)}"
+    return str(used)
+
+
 def effort_text(record):
-    if not record["rlimit"]:
+    stages = budgeted(record)
+    if not stages:
         return "no solver stage"
-    parts = []
-    for stage, given in record["rlimit"].items():
-        used = record["used"].get(stage)
-        if isinstance(used, int) and not isinstance(used, bool):
-            parts.append(f"{stage} {mega(used)} of {mega(given)}")
-        elif used is None:
-            parts.append(f"{stage} unreported of {mega(given)}")
-        else:
-            parts.append(f"{stage} {used}")
-    return ", ".join(parts)
+    return ", ".join(f"{stage} {stage_text(record, stage)}" for stage in stages)
 
 
 def total_used(record):
     if not record["proven"]:
         return record["outcome"]
-    if not record["rlimit"]:
+    if not budgeted(record):
         return "no solver stage"
-    return f"{sum(record['used'][stage] for stage in record['rlimit']):,}"
+    return f"{sum(record['used'][stage] for stage in budgeted(record)):,}"
 
 
 def figure(value):
@@ -369,9 +434,9 @@ def figure(value):
 
 
 def spent(record):
-    """The rlimit used over every stage, and whether it is exact or only the least the cell would need."""
+    """The rlimit used over the budgeted stages, and whether it is exact or only the least the cell would need."""
     if record["proven"]:
-        return sum(record["used"][stage] for stage in record["rlimit"]), True
+        return sum(record["used"][stage] for stage in budgeted(record)), True
     reached = re.match(r"not proven within (\d+)", record["outcome"])
     return (int(reached.group(1)), False) if reached else None
 
@@ -379,7 +444,7 @@ def spent(record):
 def lever_ratio(removed, baseline):
     if removed is None or baseline is None:
         return "not run"
-    if (removed["proven"] and not removed["rlimit"]) or (baseline["proven"] and not baseline["rlimit"]):
+    if (removed["proven"] and not budgeted(removed)) or (baseline["proven"] and not budgeted(baseline)):
         return "no solver stage"
     without, base = spent(removed), spent(baseline)
     if without is None or base is None:
@@ -407,7 +472,15 @@ def load_levers(values):
         raise EffortError("--lever: no baseline among the levers (give --lever baseline=JSON)")
     if len(paths) < 2:
         raise EffortError("--lever: no lever beside the baseline")
-    return {name: (path, load_run(path, "new")) for name, path in paths.items()}
+    levers = {name: (path, load_run(path, LEVER_MODELS)) for name, path in paths.items()}
+    models = sorted({run["model"] for _, run in levers.values()})
+    if len(models) > 1:
+        raise EffortError(f"--lever: the runs mix the {' and '.join(models)} models")
+    return levers
+
+
+def lever_model(levers):
+    return levers["baseline"][1]["model"]
 
 
 def unanswered_levers(levers):
@@ -435,11 +508,11 @@ def lever_section(levers):
         "## Levers",
         "",
         "A lever is a constraint or a solver choice of the flat model that is there to cut the solver's "
-        "effort and not to shape the layout. Each lever is measured by a build of girdgen with that lever "
-        "alone removed, on the same cells and rlimits as the baseline build. The rlimit used is summed over "
-        "the placement and width stages of a cell. The ratio is that sum with the lever removed divided by "
-        "the sum of the baseline, so a lever pays where its ratio is above 1. A run that reaches its rlimit "
-        "gives a bound on the ratio.",
+        f"effort and not to shape the layout. Each lever is measured on the {lever_model(levers)} model by a "
+        "build of girdgen with that lever alone removed, on the same cells and rlimits as the baseline build. "
+        "The rlimit used is summed over the stages of a cell that have an rlimit of their own. The ratio is "
+        "that sum with the lever removed divided by the sum of the baseline, so a lever pays where its ratio "
+        "is above 1. A run that reaches its rlimit gives a bound on the ratio.",
         "",
         "Note that z3's solvers count rlimit in steps of their own, so a lever that hands a problem to "
         "another solver is judged by its wall time as well as by its ratio.",
@@ -474,17 +547,36 @@ def lever_markdown(levers):
     ]) + "\n"
 
 
-def markdown(foundation, new, foundation_path, new_path, levers=None):
-    """The report text and the cells of the new model that fail its effort check."""
+def objective_rows(current, fresh, names, transistors):
+    """The rows of the objective stages table, with the sites of the new model beside."""
+    rows = []
+    for name in names:
+        record = current.get(name)
+        earlier = figure(fresh[name].get("sites")) if name in fresh else "not run"
+        if record is None:
+            cells = ["not run", "", earlier] + [""] * len(OBJECTIVE_STAGES) + ["", ""]
+        else:
+            cells = ([record["outcome"], figure(record.get("sites")), earlier]
+                     + [stage_text(record, stage) for stage in OBJECTIVE_STAGES]
+                     + [figure(record.get("wall_s")), figure(record.get("peak_mb"))])
+        rows.append(f"| {name} | {figure(transistors(name))} | " + " | ".join(cells) + f" | {judge(record)[0]} |")
+    return rows
+
+
+def markdown(foundation, new, foundation_path, new_path, levers=None, objectives=None, objectives_path=None):
+    """The report text, the model that the effort check judges and the cells that fail it."""
     old = {record["cell"]: record for record in foundation["cells"]}
     fresh = {record["cell"]: record for record in new["cells"]}
-    names = list(fresh) + [name for name in old if name not in fresh]
+    current = {record["cell"]: record for record in objectives["cells"]} if objectives else {}
+    names = list(dict.fromkeys([*current, *fresh, *old]))
+    judged, judged_runs = ("objectives", current) if objectives else ("new", fresh)
 
     def transistors(name):
-        counts = [run[name]["transistors"] for run in (fresh, old) if name in run]
+        counts = [run[name]["transistors"] for run in (current, fresh, old) if name in run]
         return next((count for count in counts if count is not None), None)
 
-    failing = []
+    failing = [name for name in names if judge(judged_runs.get(name))[1]]
+
     rows = []
     for name in names:
         cells = []
@@ -494,59 +586,97 @@ def markdown(foundation, new, foundation_path, new_path, levers=None):
             else:
                 cells += [record["outcome"], figure(record.get("sites")), effort_text(record),
                           figure(record.get("wall_s")), figure(record.get("peak_mb"))]
-        record = fresh.get(name)
-        if record is None or not record["proven"]:
-            room = "not proven"
-            failing.append(name)
-        else:
-            ratio = headroom(record)
-            room = "no solver stage" if ratio is None else f"{ratio:.1f}"
-            if ratio is not None and ratio < LEAST_HEADROOM:
-                room = f"**{room}, below {LEAST_HEADROOM:g}**"
-                failing.append(name)
-        rows.append(f"| {name} | {figure(transistors(name))} | " + " | ".join(cells) + f" | {room} |")
+        # with the objectives run present, the earlier models are a record and are not judged
+        if not objectives:
+            cells.append(judge(fresh.get(name))[0])
+        rows.append(f"| {name} | {figure(transistors(name))} | " + " | ".join(cells) + " |")
 
     curve = []
     for name in sorted(names, key=lambda name: (transistors(name) is None, transistors(name) or 0, name)):
-        curve.append(f"| {figure(transistors(name))} | {name} | "
-                     f"{total_used(old[name]) if name in old else 'not run'} | "
-                     f"{total_used(fresh[name]) if name in fresh else 'not run'} |")
+        used = [total_used(run[name]) if name in run else "not run"
+                for run in (old, fresh, *([current] if objectives else []))]
+        curve.append(f"| {figure(transistors(name))} | {name} | " + " | ".join(used) + " |")
 
     lever_text, lever_commands = lever_section(levers) if levers else ([], [])
-    sources = [foundation_path, new_path] + [path for path, _ in (levers or {}).values()]
+    sources = ([foundation_path, new_path] + ([objectives_path] if objectives else [])
+               + [path for path, _ in (levers or {}).values()])
 
-    verdict = ("Every cell proven by the new model keeps the least headroom." if not failing else
-               f"Cells that fail the effort check of the new model: {', '.join(failing)}.")
+    verdict = (f"Every cell is proven by the {judged} model and keeps the least headroom." if not failing else
+               f"Cells that fail the effort check of the {judged} model: {', '.join(failing)}.")
+    if objectives:
+        design = [
+            "Every cell is drawn by three builds of girdgen: the foundation model, the new model (the scaling "
+            "repair) and the objectives model, which is girdgen as it is now. Each run has a work folder of its "
+            "own, and z3 runs on one thread with fixed seeds, so the rlimit counts repeat from run to run for the "
+            "same build of girdgen and z3. Wall time and peak resident memory are taken from /usr/bin/time -v and "
+            "depend on the machine and its load.",
+            "",
+            "The objectives model searches the width upward from the placement bound in three stages, each with "
+            "an rlimit of its own. The placement stage checks each width on placement alone until one fits. The "
+            "contacts stage then asks for a layout in which every connection that can take two contacts has two, "
+            "and the margin stage asks for one that also keeps every li1 and met1 spacing above the kit minimum. "
+            "The width stage has no solver call and no rlimit of its own, because the least width is proven by "
+            "the unsat answers of the earlier stages at narrower widths.",
+            "",
+        ]
+    else:
+        design = [
+            "Every cell is drawn by two builds of girdgen, the foundation model and the new model. Each run has a "
+            "work folder of its own, and z3 runs on one thread with fixed seeds, so the rlimit counts repeat "
+            "from run to run for the same build of girdgen and z3. Wall time and peak resident memory are taken "
+            "from /usr/bin/time -v and depend on the machine and its load.",
+            "",
+        ]
+    check = [
+        f"The headroom of a cell is the rlimit given to a stage divided by the rlimit that stage used, taken "
+        f"at the stage with the least. A stage without an rlimit of its own is left out. Every cell proven by "
+        f"the {judged} model must keep a headroom of at least {LEAST_HEADROOM:g}, and a cell below it is "
+        f"marked. A cell that is not proven fails the check too."
+        + (" The runs of the foundation and new models are the record of those builds and are not judged."
+           if objectives else ""),
+        "",
+        verdict,
+        "",
+    ]
+    objective_table = [
+        "## Objective stages",
+        "",
+        "| Cell | Transistors | Outcome | Sites | New model sites | Placement rlimit used of given "
+        "| Contacts rlimit used of given | Margin rlimit used of given | Wall (s) | Peak (MB) | Headroom |",
+        "|---|---:|---|---:|---:|---|---|---|---:|---:|---:|",
+        *objective_rows(current, fresh, names, transistors),
+        "",
+    ] if objectives else []
+    cells_table = [
+        "## Foundation and new models" if objectives else "## Cells",
+        "",
+        "| Cell | Transistors | Foundation | Sites | rlimit used of given | Wall (s) | Peak (MB) "
+        "| New | Sites | rlimit used of given | Wall (s) | Peak (MB) |" + ("" if objectives else " Headroom |"),
+        "|---|---:|---|---:|---|---:|---:|---|---:|---|---:|---:|" + ("" if objectives else "---:|"),
+        *rows,
+        "",
+    ]
+    curve_table = [
+        "## Effort against transistor count",
+        "",
+        "The rlimit used is summed over the stages of a cell that have an rlimit of their own.",
+        "",
+        "| Transistors | Cell | Foundation rlimit used | New rlimit used |"
+        + (" Objectives rlimit used |" if objectives else ""),
+        "|---:|---|---:|---:|" + ("---:|" if objectives else ""),
+        *curve,
+        "",
+    ]
+    lever_label = lever_model(levers) if levers else ""
     text = [
         f"<!-- generated by scripts/gen_effort.py from {', '.join(sources[:-1])} and {sources[-1]}, do not edit -->",
         "# Generator effort",
         "",
-        "Every cell is drawn by two builds of girdgen, the foundation model and the new model. Each run has a "
-        "work folder of its own, and z3 runs on one thread with fixed seeds, so the rlimit counts repeat "
-        "from run to run for the same build of girdgen and z3. Wall time and peak resident memory are taken "
-        "from /usr/bin/time -v and depend on the machine and its load.",
-        "",
-        f"The headroom of a cell is the rlimit given to a stage divided by the rlimit that stage used, taken "
-        f"at the stage with the least. Every cell proven by the new model must keep a headroom of at least "
-        f"{LEAST_HEADROOM:g}, and a cell below it is marked. A cell that is not proven fails the check too.",
-        "",
-        verdict,
-        "",
-        "## Cells",
-        "",
-        "| Cell | Transistors | Foundation | Sites | rlimit used of given | Wall (s) | Peak (MB) "
-        "| New | Sites | rlimit used of given | Wall (s) | Peak (MB) | Headroom |",
-        "|---|---:|---|---:|---|---:|---:|---|---:|---|---:|---:|---:|",
-        *rows,
-        "",
-        "## Effort against transistor count",
-        "",
-        "The rlimit used is summed over the stages of a cell.",
-        "",
-        "| Transistors | Cell | Foundation rlimit used | New rlimit used |",
-        "|---:|---|---:|---:|",
-        *curve,
-        "",
+        *design,
+        *check,
+        *objective_table,
+        *cells_table,
+        *curve_table,
         *lever_text,
         *([""] if lever_text else []),
         "## Runs",
@@ -555,25 +685,29 @@ def markdown(foundation, new, foundation_path, new_path, levers=None):
         "|---|---|",
         f"| foundation | `{foundation['command']}` |",
         f"| new | `{new['command']}` |",
-        *(f"| new, {run} | `{command}` |" for run, command in lever_commands),
+        *([f"| objectives | `{objectives['command']}` |"] if objectives else []),
+        *(f"| {lever_label}, {run} | `{command}` |" for run, command in lever_commands),
     ]
-    return "\n".join(text) + "\n", failing
+    return "\n".join(text) + "\n", judged, failing
 
 
 def report(args):
     levers = load_levers(args.lever) if args.lever else None
+    judged, failing = None, []
     if args.foundation:
-        foundation = load_run(args.foundation, "foundation")
-        new = load_run(args.new, "new")
-        text, failing = markdown(foundation, new, args.foundation, args.new, levers)
+        foundation = load_run(args.foundation, ("foundation",))
+        new = load_run(args.new, ("new",))
+        objectives = load_objectives(args.objectives) if args.objectives else None
+        text, judged, failing = markdown(foundation, new, args.foundation, args.new, levers, objectives,
+                                         args.objectives)
     else:
-        text, failing = lever_markdown(levers), []
+        text = lever_markdown(levers)
     unanswered = unanswered_levers(levers) if levers else []
     Path(args.markdown).parent.mkdir(parents=True, exist_ok=True)
     Path(args.markdown).write_text(text)
     status = 0
     if failing:
-        print(f"gen_effort: the new model fails the effort check for {', '.join(failing)}", file=sys.stderr)
+        print(f"gen_effort: the {judged} model fails the effort check for {', '.join(failing)}", file=sys.stderr)
         status = 1
     if unanswered:
         print(f"gen_effort: no answer from girdgen for a cell of {', '.join(unanswered)}", file=sys.stderr)
@@ -599,8 +733,9 @@ def main(argv=None):
     parser.add_argument("--markdown", help="comparison to write")
     parser.add_argument("--foundation", help="measurement of the foundation model")
     parser.add_argument("--new", help="measurement of the new model")
+    parser.add_argument("--objectives", help="measurement of the objectives model, which the effort check judges")
     parser.add_argument("--lever", action="append", default=[], metavar="NAME=JSON",
-                        help="measurement of the new model with one lever removed, or the baseline")
+                        help="measurement with one lever removed, or the baseline")
     args = parser.parse_args(argv)
 
     if args.jobs < 1:
@@ -610,10 +745,12 @@ def main(argv=None):
         parser.error("give either --json (measure) or --markdown (compare)")
     if measuring and (not args.girdgen or not args.model):
         parser.error("--json needs --girdgen and --model")
-    if measuring and args.lever:
-        parser.error("--lever belongs to --markdown")
+    if measuring and (args.lever or args.objectives):
+        parser.error("--lever and --objectives belong to --markdown")
     if not measuring and (bool(args.foundation) != bool(args.new) or not (args.new or args.lever) or args.cells):
         parser.error("--markdown needs --foundation and --new, or --lever, and no cells")
+    if args.objectives and not args.new:
+        parser.error("--objectives goes beside --foundation and --new")
 
     try:
         return measure(args) if measuring else report(args)

@@ -18,6 +18,13 @@ def test_lever_patch_applies_to_gen(patch):
     result = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--forward", "-d", ROOT, "-i", patch],
                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert result.returncode == 0, result.stdout + result.stderr
+    # a hunk placed with fuzz may land beside the lever it is meant to remove
+    assert "fuzz" not in result.stdout, result.stdout
+
+
+def test_levers_are_measured_on_the_objectives_model():
+    script = (ROOT / "scripts/gen_levers.sh").read_text()
+    assert "--model objectives" in script and "--model new" not in script
 
 
 def test_a_patch_that_does_not_apply_stops_the_run(tmp_path):
