@@ -10,14 +10,14 @@ The block gird_sampler is 68.080 um by 32.640 um with 4 rows of 128 sites. It co
 |---|---|
 | Die | 68.080 um by 32.640 um |
 | Rows | 4 of 128 sites, 0.460 um per site |
-| Placed cells | 480 |
+| Placed cells | 472 |
 | Taps | 8 |
 | Largest tap spacing | 64 sites (ROW_0, TAP_0_31 to TAP_0_95) |
 | Largest row end to tap | 32 sites (ROW_0, start to TAP_0_31) |
 
 | Master | Role | Placed |
 |---|---|---|
-| gird_fill_1 | fill | 464 |
+| gird_fill_1 | fill | 456 |
 | gird_inv_2 | logic | 8 |
 | gird_tap_1 | tap | 8 |
 
@@ -27,12 +27,12 @@ Each figure is the largest distance from a point of a logic cell's diffusion to 
 
 | Path | Rule | Limit (um) | Distance (um) | Result |
 |---|---|---|---|---|
-| n diffusion to substrate tie | LU.2 | 15.0 | 11.700 | met |
-| p diffusion to well tie | LU.3 | 15.0 | 11.700 | met |
+| n diffusion to substrate tie | LU.2 | 15.0 | 14.611 | met |
+| p diffusion to well tie | LU.3 | 15.0 | 14.611 | met |
 
 The worst cell of each path, with the farthest point of its diffusion and the nearest tie, in block coordinates:
 
 | Path | Instance | Master | Farthest point (um) | Nearest tie (um) | dx (um) | dy (um) | Distance (um) |
 |---|---|---|---|---|---|---|---|
-| n diffusion to substrate tie | inv1_3 | gird_inv_2 | (31.110, 7.435) | (19.505, 5.950) | 11.605 | 1.485 | 11.700 |
-| p diffusion to well tie | inv1_3 | gird_inv_2 | (31.110, 8.885) | (19.505, 10.370) | 11.605 | 1.485 | 11.700 |
+| n diffusion to substrate tie | inv0_2 | gird_inv_2 | (34.040, 18.315) | (19.505, 16.830) | 14.535 | 1.485 | 14.611 |
+| p diffusion to well tie | inv1_3 | gird_inv_2 | (34.040, 12.875) | (48.575, 11.390) | 14.535 | 1.485 | 14.611 |
