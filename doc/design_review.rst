@@ -53,9 +53,10 @@ Findings
      - The feedback fault patches the schematic and regenerates xnx2. The swap and dropped-contact
        faults are Magic Tcl scripts that find their target by label in the built ``.mag``. Each fault
        remakes only what it touches.
-     - Steps 3 to 6, each fault with its parts. The dropped contact comes with the objectives (step 3),
-       the feedback faults with xnx2 (step 4) and the CIN and X1 swap with the cmp42 vector bench
-       (step 6).
+     - The dropped-contact fault (``tests/faults/drop_mcon.tcl``) finds the VGND label of the built
+       ``gird_tap_1``, deletes one of the two mcons under it and remakes that cell's GDS alone. signoff's
+       faults check runs it on every signoff run and the contact report catches it. The feedback
+       faults come with xnx2 (step 4) and the CIN and X1 swap with the cmp42 vector bench (step 6).
    * - DR5
      - The first routed block leaves one-site gaps whose n-wells break the well spacing, and ORFS needs
        Liberty, a buffer and a tie cell, which arrive much later.
@@ -73,8 +74,12 @@ Findings
      - high
      - Composed cells are written flat, and their generator report adds the modules' figures to the
        composition's. The dropped-contact fault targets a top-level mcon on a module pin.
-     - Step 5, where composed cells are written flat, with a test that objective 2 equals the margin
-       figure for cmp42 and the dropped-contact fault.
+     - ``tests/test_objectives.py`` holds girdgen's spacing counts (objective 2) and contact counts
+       (objective 1) in ``build/gen`` equal to ``girdcheck margins`` and ``girdcheck contacts`` on
+       every library cell and on two generated cases, all flat. The dropped-contact fault
+       (``dropped_contact`` in ``signoff/gird.toml``) deletes a top-level rail mcon of
+       ``gird_tap_1`` and is caught by the contact report on every signoff run. The same test for
+       cmp42, and the fault on a module pin, come with composed mode (step 5).
    * - DR7
      - Characterising every cell in CI takes hours. cmp42 has 16 side states per input and 80 transients
        per grid point, about 78 minutes per corner on one core.
@@ -91,9 +96,12 @@ Findings
      - Module interiors are constants, and only junction and inter-module terms enter objectives 1 and 2.
        The width bound starts from the sum of the module widths. Solver effort is benchmarked before the
        first composed cell.
-     - The solver effort benchmark of the objectives step (step 3), recording rlimit, time and peak
-       memory for gird_inv_2, a 10-transistor cell, a 16-transistor case and a four-module composition,
-       with twice the measured effort as headroom.
+     - ``reports/gen-effort.md`` (``scripts/gen_effort.py --model objectives``) records the rlimit
+       given and used by each stage (placement, contacts, margin), the wall time on one thread and the
+       peak memory for the library cells and the 4, 6, 10 and 16-transistor cases, and holds every
+       proven cell to twice its measured effort. The 10 and 16-transistor cases are not proven and stand
+       on ``signoff/pending`` (``brief:gen:solving``). The four-module composition comes with composed
+       mode (step 5, ``brief:bench:solver_effort``).
    * - DR9
      - With two contacts side by side as the only double class, devices of 0.36 to 0.42 need a gate
        pitch near 0.86 and cmp42 grows to about three times the kit's area. mcons on adjacent tracks put
@@ -103,9 +111,13 @@ Findings
        notes size devices to that where the circuit allows. mcons never sit on vertically adjacent
        nodes. A second diffusion strip per half is kept as a later lever. Every cell's area is reported
        beside the nearest kit cell.
-     - The 0.59 stacking rule in *GIRD template* (Row plan) and in the cell notes. The mcon rule as a
-       girdgen constraint with a Catch2 case. The area beside the kit cell in ``build/gen/CELL.json``.
-       signoff's drc on every cell.
+     - The 0.59 stacking rule in *GIRD template* (Row plan, Second contacts) and in the cell notes.
+       Stacked gate contacts and mcons paired along a track are objective 1 of girdgen, held by the
+       contact report on every built cell (``make contacts``, part of ``make test``). The mcon rule as
+       a girdgen constraint with a Catch2 case. The area beside the kit cell in
+       ``build/gen/CELL.json``, and the contact counts beside eight kit cells in
+       ``reports/contacts-kit.md``. signoff's drc on every cell. Two contacts side by side on a
+       diffusion narrower than 0.59 are not drawn yet (``brief:gen:side_by_side``).
    * - DR10
      - Abutment of every pair of row cells in every flip passes signoff's 500 junctions at about 11 row
        cells, so CI could not check what a release run checks.
@@ -170,8 +182,10 @@ issues (DR12), and a measurement of girdgen on static cells (DR13) added these f
      - high
      - A layout fault's build reruns ``views.tcl`` for its cell, and its test first shows that the
        judged GDS carries the fault.
-     - Not built yet. The dropped-contact fault (step 3) and the swap fault (step 6), each with its
-       test (pending rows ``brief:fault:dropped_contact`` and ``brief:fault:cmp42_cin_x1_swap_*``).
+     - The dropped-contact fault's build (``tests/faults/drop_mcon.sh``) edits the built ``.mag`` and
+       reruns ``views.tcl``, and ``tests/test_fault_dropped_contact.py`` first finds one mcon fewer in
+       the faulted GDS than in the clean one (GDS layer 67/44) and then LVS still clean. The swap fault
+       comes with the cmp42 vector bench (step 6, ``brief:fault:cmp42_cin_x1_swap_*``).
    * - DR16
      - Binning the xnx2 pass nodes by the level they reach lets a node stuck at the wrong rail count as
        a clean low, and a DC point of the node without feedback settles above the level of a finite

@@ -318,13 +318,58 @@ Magic draws npc as each poly contact grown by 0.10 (licon.15), so a gate contact
 0.165 + 0.10 + 0.085 = 0.35 from a side edge. A diffusion contact's centre lies at least
 0.165 + 0.06 + 0.085 = 0.31 from a side edge, with licon.5c at the end of the diffusion.
 
+Second contacts
+===============
+
+Every connection between two layers takes a second contact where the template lets two fit. The three
+kinds are drawn as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - connection
+     - two contacts
+     - cost
+   * - diffusion to li1
+     - stacked on the contact tracks of a device of 0.59 or more, 0.34 apart
+     - none. A diffusion narrower than 0.59 keeps one contact, because girdgen draws no two side by
+       side yet.
+   * - poly to li1
+     - on the centres of pad tracks 7 and 8 (2.55 and 2.89), 0.17 apart (licon.2). The poly pad grows
+       to 0.27 x 0.67 (licon.8, licon.8a) and its li1 runs 0.08 past both contacts (li.5), from 2.385
+       to 3.055.
+     - the gate column keeps li1 off tracks 6 and 9, which the li1 would face 0.09 away. A node of a
+       gap column beside the pad on track 6 or 9 stands a step of 0.37 from the pad, because the li1
+       corners would otherwise come within 0.17.
+   * - li1 to met1
+     - two mcons on one track in neighbouring gap columns, joined on li1 across the gate column
+       between them and on met1, at least 0.49 - 0.17 = 0.32 apart (ct.2 0.19)
+     - the li1 and met1 of the track between them. mcons on neighbouring tracks of one column are
+       still never drawn.
+
+The poly pad with two contacts keeps 0.47 from the diffusion of either row (licon.14 0.19, licon.9
+0.235) and 0.24 from the pad of a neighbouring gate at the gate pitch of 0.51 (poly.2).
+
 Relaxed margin
 ==============
 
 The relaxed margin is 0.03. It is set once, as ``margin`` in ``template/gird.toml``. A spacing counts as
 relaxed when it is at least the kit's rule plus 0.03. In this release girdgen uses the rule plus the
-margin for every spacing along x that it chooses. Spacings fixed by the track pitch (li1 on adjacent
-tracks, stacked contacts 0.34 apart) stand at the kit minimum.
+margin for every spacing along x that it chooses. Spacings fixed by the track pitch stand at the kit
+minimum: li1 on adjacent tracks (0.17), stacked contacts (0.17) and an mcon pad beside met1 on the next
+track (0.34 - 0.115 - 0.07 = 0.155, against m1.2 0.14). Stacked contacts belong to one net. girdgen's
+second objective keeps two nets from facing each other on li1 across adjacent tracks and keeps met1 of
+another net off the track beside an mcon pad, so no li1 or met1 spacing of two nets stands at the
+minimum where a layout without one fits in the cell limit.
+
+Spacings are counted as the project's margin figures count them (``girdcheck margins``). A spacing is a
+stretch where the edges of two shapes on one layer, of different nets, face each other across a gap
+narrower than the rule plus twice the margin, with no shape of that layer in between. Stretches of one
+pair of shapes whose gaps overlap or touch are one spacing, at the least gap. Corner to corner pairs are
+not counted. A spacing is at the minimum below the rule plus the margin and relaxed from there to the
+rule plus twice the margin, so li1 pieces 0.37 apart on one track are relaxed spacings (0.20) and li1
+two tracks apart (0.51) is no spacing at all.
 
 .. list-table::
    :header-rows: 1

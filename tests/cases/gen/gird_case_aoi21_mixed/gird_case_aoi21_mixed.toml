@@ -2,5 +2,5 @@ mode = "flat"
 
 [rlimit]
 placement = 50000000
-contacts = 50000000
-margin = 50000000
+contacts = 120000000
+margin = 320000000

@@ -11,7 +11,10 @@ writes Magic `.mag`.
 |---|---|
 | `make` | installs missing packages and the Python venv, builds girdgen, generates every cell, writes GDS and LEF, runs the extraction, routes the sampler block and builds everything else that CI builds |
 | `make sampler` | places and routes the sampler block and writes its GDS and tap report under `build/sampler/` |
-| `make test` | runs pytest, which runs the girdgen Catch2 tests too |
+| `make test` | runs the contact report on every built cell, then pytest, which runs the girdgen Catch2 tests too |
+| `make contacts` | the contact report of `build/mag/*.mag` (`build/check/contacts.json`); fails on one cut where two fit |
+| `make margins` | the margin figures of `build/mag/*.mag` (`build/check/margins.json`) |
+| `make contacts-kit` | writes `reports/contacts-kit.md`, the contact report of eight kit cells beside ours |
 | `make promote` | copies the built `.mag` and LEF views under `build/` to the committed `mag/` and `lef/`, and the sampler's tap report to `reports/sampler.md` |
 | `make signoff` | runs `signoff run signoff/gird.toml` on the built views |
 | `.ci/run` | the CI job: installs what it uses, runs `make`, `make test` and `signoff run` whole, prints the pending list and each stage's time |
@@ -41,12 +44,14 @@ Every package the plan names is served by this machine's registries, so none was
 
 | cell | function | sites |
 |---|---|---|
-| `gird_inv_2` | inverter, Y = !A, drive 2 | 4 |
+| `gird_inv_2` | inverter, Y = !A, drive 2 | 5 |
 | `gird_tap_1` | n-well tie to VPWR, substrate tie to VGND | 2 |
 | `gird_fill_1` | rails and wells only | 1 |
 
-A site is 0.46 um by 5.44 um. The width of `gird_inv_2` is the least that girdgen proves, and a test
-holds it to a hand count of 4 sites. Each cell also has a functional Verilog model beside its schematic
+A site is 0.46 um by 5.44 um. The width of `gird_inv_2` is the least that girdgen proves once every
+connection has two contacts and no li1 or met1 spacing stands at the minimum. The width model alone
+gives 4 sites, as a hand count does, and the objectives take the inverter to 5 (the kit's `inv_2` is 3),
+which a second z3 solver confirms by refuting 4. Each cell also has a functional Verilog model beside its schematic
 (`cells/CELL/CELL.v`), which signoff's logic check simulates against the extracted transistors. girdgen
 takes every port's direction from the declarations of that model and refuses a cell whose model is
 missing or leaves a port undeclared.
@@ -71,18 +76,33 @@ column, and the port label is placed on that column. No mcon of the cell stands 
 spacing of the run, and one gap node of the run keeps met1 of other nets off its track and the
 tracks beside it.
 
+girdgen optimises three objectives in order, and each is proven before the next is fixed:
+
+1. every connection that can take two contacts has two (stage `contacts`),
+2. no li1 or met1 spacing between two nets stands at the kit minimum (stage `margin`),
+3. the least width in sites.
+
+*GIRD template* (Second contacts, Relaxed margin) gives the geometry. The bound of each objective
+comes from the netlist (every connection doubled, no spacing at the minimum), and each objective is an
+assumption of the z3 problem at that bound, so a layout that meets it proves it without an unsat answer.
 Width is searched upward. The first bound is the width of the larger row with every column at its least
 pitch. For each width, a model with as many columns as that width can hold (an empty column takes two
 steps of 0.245 um) is asked first for a placement alone (stage `placement`), then for a routed layout
-(stage `width`), so the first width with a routed layout is the least. The routing problem answers
-unsat only where a placement fits and routing does not. z3's model is checked against every constraint
-before it is drawn, and the drawn wires are those joined to the net's pads, strips and rails, without
-dead ends.
+with objective 1 until one is found, then with objectives 1 and 2. The first width that has both is the
+least, because every narrower width was refuted under objective 1 or under both. Among the layouts of
+that width girdgen then takes one whose devices fill no more columns than the larger row needs and that
+draws no mcon of its own, where such a layout exists. This is a preference among equals, not an
+objective. The routing problem answers unsat only where a placement fits and routing does not. z3's
+model is checked against every constraint before it is drawn, and the drawn wires are those joined to
+the net's pads, strips and rails, without dead ends.
 
-`CELL.toml` sets the rlimit of each stage (`[rlimit] placement` and `width`). An rlimit reached is
+`CELL.toml` sets the rlimit of each stage (`[rlimit] placement`, `contacts` and `margin`). The width
+has no budget of its own, since the unsat answers of the other stages prove it. An rlimit reached is
 exit 3, bad input is exit 2 with the file and line, and a cell wider than 62 sites (the tap pitch
-less the tap) is exit 3. `build/gen/CELL.json` records the effort of each stage and of every solver
-call. girdgen proves the width only, and a route is not made as short as it could be.
+less the tap) is exit 3. A cell whose objective bound no layout within 62 sites reaches is exit 3 too,
+because girdgen does not search below the bound. `build/gen/CELL.json` records the effort of each stage
+and of every solver call, and the contact and spacing counts of the drawn layout. A route is not made as
+short as it could be.
 
 `scripts/gen_effort.py` measures the generator on the cases in `tests/cases/gen/` and the library
 cells, and writes `reports/gen-effort.md` beside the figures of the first flat model (girdgen at
@@ -110,6 +130,38 @@ to the routing problem as assumptions and adds the unsat core back as a cut
 mixed cases and `gird_inv_2`, against 2.12, 7.67, 7.75, 7.58, 7.27 and 1.06 million without it, so it
 was dropped.
 
+## Own checks
+
+`girdcheck` (built with girdgen, C++ and Boost.Polygon) reads flat `.mag` files. None of its checks
+judges the kit's rules, which is signoff's work.
+
+`girdcheck contacts` is the contact report. A connection is one connected piece of the overlap of
+diffusion and li1, poly and li1, or li1 and met1 that holds at least one cut. For each, the report gives
+its cuts and whether two cuts fit in it under the enclosures of the template's rules (licon.5a and
+licon.5c, licon.7 on a tap, licon.8 and licon.8a, li.5, m1.4 and m1.5), clear of gates (licon.11), of
+diffusion (licon.14, licon.9) and of other cuts (licon.2, ct.2). It fails on one cut where two fit, and
+`make test` runs it on every built cell first. `girdcheck margins` counts the spacings of each layer at
+the minimum and relaxed, as *GIRD template* (Relaxed margin) defines them. `tests/test_objectives.py`
+holds girdgen's own counts in `build/gen/CELL.json` to both reports on every library cell and on two
+generated cases. Along x the template holds every other layer at the rule plus the margin, and the test
+finds no spacing at the minimum on any layer.
+
+| cell | connections | with two or more cuts | li1 spacings, minimum / relaxed | met1 spacings, minimum / relaxed |
+|---|---:|---:|---|---|
+| `gird_inv_2` | 15 | 15 | 0 / 0 | 0 / 0 |
+| `gird_tap_1` | 4 | 4 | 0 / 0 | 0 / 0 |
+| `gird_fill_1` | 2 | 0 (one-site rails, two do not fit) | 0 / 0 | 0 / 0 |
+
+(`make contacts margins` on the cells built by `make`.) `reports/contacts-kit.md` sets the same report
+on eight `sky130_fd_sc_hd` cells beside ours. No kit cell has one cut where two fit as drawn, because
+its pads and straps are drawn tight around one cut, but only 8 % (`fa_1`) to 89 % (`inv_2`) of its
+connections hold two cuts, against every connection that can hold two in ours.
+
+The dropped-contact fault (`tests/faults/drop_mcon.sh`, a [[fault]] of `signoff/gird.toml`) deletes
+one of the two rail mcons under the VGND label of the built `gird_tap_1` and rewrites its GDS, and the
+contact report must then fail. Its test shows that the faulted GDS holds one mcon fewer than the clean
+one and that signoff's extraction still matches the schematic.
+
 ## Sampler block
 
 The sampler block (`block/sampler.v`) instantiates every row cell with signal ports in chains, so that
@@ -126,8 +178,8 @@ abstracts.
 counted in the DEF only. `block/taps.py` writes `reports/sampler.md` with the die, the cell counts and
 the largest distance from any diffusion to a tie of its own kind, beside the 15 um of LU.2 and LU.3.
 In the run of `make sampler` that wrote the committed report, the worst n diffusion point lies in
-`inv1_0`, 14.370 um along x and 1.485 um along y from the nearest substrate tie contact, and
-sqrt(14.370^2 + 1.485^2) = sqrt(208.702) = 14.447 um, as the report gives. The method is held to a hand
+`inv0_2`, 14.535 um along x and 1.485 um along y from the nearest substrate tie contact, and
+sqrt(14.535^2 + 1.485^2) = sqrt(213.471) = 14.611 um, as the report gives. The method is held to a hand
 calculation on a small case in `tests/cases/taps/hand/`.
 
 ## Folders
