@@ -337,11 +337,13 @@ kinds are drawn as follows.
        side yet.
    * - poly to li1
      - on the centres of pad tracks 7 and 8 (2.55 and 2.89), 0.17 apart (licon.2). The poly pad grows
-       to 0.27 x 0.67 (licon.8, licon.8a) and its li1 runs 0.08 past both contacts (li.5), from 2.385
-       to 3.055.
-     - the gate column keeps li1 off tracks 6 and 9, which the li1 would face 0.09 away. A node of a
-       gap column beside the pad on track 6 or 9 stands a step of 0.37 from the pad, because the li1
-       corners would otherwise come within 0.17.
+       to 0.27 x 0.67 (licon.8, licon.8a). Its li1 runs 0.08 past both contacts (li.5), either along
+       the gate column, from 2.385 to 3.055, or across it, 0.33 wide over tracks 7 and 8.
+     - along the column, the gate column keeps li1 off tracks 6 and 9, which the li1 would face 0.09
+       away, and a node of a gap column beside the pad on track 6 or 9 stands a step of 0.37 from the
+       pad, because the li1 corners would otherwise come within 0.17. Across it, the gap nodes beside
+       the pad on tracks 7 and 8 join the pad, and the steps beside it are at least 0.255, so the pad
+       faces no gap node on tracks 6 and 9. girdgen chooses the form for each pad.
    * - li1 to met1
      - two mcons on one track in neighbouring gap columns, joined on li1 across the gate column
        between them and on met1, at least 0.49 - 0.17 = 0.32 apart (ct.2 0.19)

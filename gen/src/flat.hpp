@@ -108,6 +108,7 @@ public:
     // objectives: two contacts on every connection that can take them, and no spacing at the
     // kit minimum on li1 or met1; each is an assumption, so a layout that meets it proves it
     std::vector<z3::expr> double_gate;                  // gate column
+    std::vector<z3::expr> pad_across;                   // its li1 runs past the contacts across the column
     z3::expr contacts_goal{ctx}, margin_goal{ctx};
     Figures figures;
 

@@ -169,9 +169,12 @@ Layout Model::draw(const z3::model &m, int sites) {
         l.add("poly", {gx(c) - pad_half_x, pad_low, gx(c) + pad_half_x, pad_high});
         for (long y : cuts)
             l.add("polycont", centred(gx(c), y, cut, cut));
-        long li_low = cuts.size() > 1 ? cuts.front() - cut - li_ext : tpl.gate_contact_y - cut;
-        long li_high = cuts.size() > 1 ? cuts.back() + cut + li_ext : tpl.gate_contact_y + cut;
-        l.add("locali", {gx(c) - cut, li_low, gx(c) + cut, li_high});
+        if (cuts.size() == 1)
+            l.add("locali", centred(gx(c), tpl.gate_contact_y, cut, cut));
+        else if (truth(m, pad_across[c]))
+            l.add("locali", {gx(c) - cut - li_ext, cuts.front() - cut, gx(c) + cut + li_ext, cuts.back() + cut});
+        else
+            l.add("locali", {gx(c) - cut, cuts.front() - cut - li_ext, gx(c) + cut, cuts.back() + cut + li_ext});
     }
 
     // wires

@@ -10,20 +10,36 @@ void Model::objectives() {
     contacts_goal = bool_var("goal_contacts");
     margin_goal = bool_var("goal_margin");
 
-    // a second gate contact stacks on the other pad track; li.5 then carries the li1 0.08 past
-    // both, so the nodes just beyond stay empty and a node beside them keeps the li1 pitch
+    // a second gate contact stacks on the other pad track, and li.5 carries the li1 0.08 past both,
+    // either along the gate column or across it. Along it, the column's nodes just beyond stay empty
+    // and a node beside them keeps the li1 pitch. Across it, the nodes beside the pad on its tracks
+    // join it, and the neighbouring columns stand clear of its li1.
     int low = tpl.pad_tracks[0], high = tpl.pad_tracks[1];
+    long pad_half = dist.cut + tpl.rule("li.5");
     for (int c = 0; c < S; ++c) {
         int col = 2 * c + 1;
         z3::expr two = bool_var("gate2_" + std::to_string(c));
+        z3::expr across = bool_var("gate2_across_" + std::to_string(c));
         double_gate.push_back(two);
+        pad_across.push_back(across);
         add_route(z3::implies(two, used[c]));
+        add_route(z3::implies(across, two));
         for (int beyond : {low - 1, high + 1}) {
             if (has_node(LI1, col, beyond))
-                add_route(z3::implies(two, !present(node(LI1, col, beyond))));
+                add_route(z3::implies(two && !across, !present(node(LI1, col, beyond))));
             for (int gap : {col - 1, col + 1})
                 if (has_node(LI1, gap, beyond))
-                    add_route(z3::implies(two && present(node(LI1, gap, beyond)), at_least(std::min(col, gap), dist.li1_pitch)));
+                    add_route(z3::implies(two && !across && present(node(LI1, gap, beyond)),
+                                          at_least(std::min(col, gap), dist.li1_pitch)));
+        }
+        for (int gap : {col - 1, col + 1}) {
+            if (gap < 0 || gap >= K)
+                continue;
+            add_route(z3::implies(across, at_least(std::min(col, gap), pad_half + dist.cut)));
+            for (int t : {low, high}) {
+                int beside = node(LI1, gap, t);
+                add_route(z3::implies(across && present(beside), edge_present(find_edge(beside, node(LI1, col, t)))));
+            }
         }
         add_route(z3::implies(contacts_goal && used[c], two));
     }
