@@ -28,5 +28,5 @@ their gates, so none of them is counted as having room for a second cut.
 | sky130_fd_sc_hd__fa_1 | 50 | 4 | 0 | 46 | 100% | 8% |
 | sky130_fd_sc_hd__xor3_1 | 47 | 7 | 0 | 40 | 100% | 15% |
 | gird_fill_1 | 2 | 0 | 0 | 2 | n/a | 0% |
-| gird_inv_2 | 15 | 15 | 0 | 0 | 100% | 100% |
+| gird_inv_2 | 14 | 14 | 0 | 0 | 100% | 100% |
 | gird_tap_1 | 4 | 4 | 0 | 0 | 100% | 100% |
