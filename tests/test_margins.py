@@ -89,3 +89,12 @@ def test_tap_hand_count(root, girdcheck, tmp_path):
     # mcon: the rail mcons are 0.29 apart and share their rail's net
     # metal1: the two rails, 4.82 apart
     assert counted(root, girdcheck, tmp_path, Path("mag/gird_tap_1.mag")) == {}
+
+
+# a NAND2 drawn by girdgen, counted by hand from its li1 rectangles (5 nm units): the A pad
+# (x 139..173) and the B pad (287..321) each stand 40 from the Y column (213..247) over the pad
+# height; the Y bars on tracks 11 and 12 (x 139..321) stand 40 from the VPWR strips at x 99 and 361,
+# one spacing for each bar at each end; everything else is 86 or more apart, past the window of 46
+def test_nand2_hand_count(root, girdcheck, tmp_path):
+    assert counted(root, girdcheck, tmp_path, CASES / "nand2_hand.mag") == {"li1": (0, 6, 0)}
+

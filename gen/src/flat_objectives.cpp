@@ -65,7 +65,7 @@ void Model::objectives() {
             }
         }
 
-    // li1 on neighbouring tracks of one column, the rails included, belongs to one net or stands alone
+    // li1 on neighbouring tracks of one column, the rails included, holds one net or leaves a track empty
     for (int col = 0; col < K; ++col)
         for (int t = 0; t + 1 < tracks; ++t) {
             bool low_rail = t == 0, high_rail = t + 1 == tracks - 1;
