@@ -144,16 +144,25 @@ def test_one_mcon_fewer(planted, root):
     assert clean - faulted == 1, (clean, faulted)
 
 
-def test_still_matches_schematic(planted, root):
+def test_still_matches_schematic(planted, root, tmp_path):
+    # signoff extract writes where make extract does, so the build's own netlist is put back after
     netlist = root / "build/extracted" / f"{planted.cell}.spice"
-    netlist.unlink(missing_ok=True)
-    extract = run(["signoff", "extract", CONFIG, planted.cell], cwd=root)
-    assert extract.returncode == 0, extract.stdout + extract.stderr
-    assert netlist.is_file(), extract.stdout + extract.stderr
+    kept = tmp_path / netlist.name
+    if netlist.is_file():
+        shutil.copy2(netlist, kept)
+    try:
+        netlist.unlink(missing_ok=True)
+        extract = run(["signoff", "extract", CONFIG, planted.cell], cwd=root)
+        assert extract.returncode == 0, extract.stdout + extract.stderr
+        assert netlist.is_file(), extract.stdout + extract.stderr
 
-    lvs = run(["signoff", "run", CONFIG, "--only", "lvs"], cwd=root)
-    assert lvs.returncode == 0, lvs.stdout + lvs.stderr
-    assert re.search(r"^PASS\s+lvs\b", lvs.stdout, re.M), lvs.stdout
+        lvs = run(["signoff", "run", CONFIG, "--only", "lvs"], cwd=root)
+        assert lvs.returncode == 0, lvs.stdout + lvs.stderr
+        assert re.search(r"^PASS\s+lvs\b", lvs.stdout, re.M), lvs.stdout
+    finally:
+        netlist.unlink(missing_ok=True)
+        if kept.is_file():
+            shutil.copy2(kept, netlist)
 
 
 def test_contact_report(planted, root):
