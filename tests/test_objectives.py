@@ -41,6 +41,7 @@ def reached(report):
     for kind in KINDS:
         counts = report["contacts"][kind]
         assert counts["single_where_two_fit"] == 0, kind
+        assert counts["could_take_two"] == counts["with_two"], kind
         assert counts["with_two"] + counts["single_where_one_fits"] == counts["connections"], kind
     assert report["spacings"]["li1"]["minimum"] == 0 and report["spacings"]["met1"]["minimum"] == 0
 

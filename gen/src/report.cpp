@@ -76,7 +76,8 @@ std::string report_json(const CellResult &r, const Template &t, const Settings &
     }
     const Figures &f = r.figures;
     auto kind = [&](const char *name, const ContactCount &c, bool last) {
-        o << "    " << quote(name) << ": {\"connections\": " << c.connections << ", \"with_two\": " << c.with_two
+        o << "    " << quote(name) << ": {\"connections\": " << c.connections
+          << ", \"could_take_two\": " << c.with_two + c.single_where_two_fit << ", \"with_two\": " << c.with_two
           << ", \"single_where_two_fit\": " << c.single_where_two_fit << ", \"single_where_one_fits\": " << c.single_where_one_fits
           << "}" << (last ? "\n" : ",\n");
     };
