@@ -162,11 +162,12 @@ issues (DR12), and a measurement of girdgen on static cells (DR13) added these f
      - Boolean commodity-flow connectivity, x from gap classes, symmetry breaking, objective bounds from
        the netlist and width searched upward from a relaxation's bound. Neighbours of unequal widths
        share diffusion with a notch, and rows may hold spare columns.
-     - Built except the objective bounds, which come with objectives 1 and 2 (step 3). The effort of
-       every case of 4 to 16 transistors beside the first model is in ``reports/gen-effort.md``
-       (``scripts/gen_effort.py``). The mixed-width AOI21 and OAI21 cases are drawn and proven, and
-       ``tests/test_girdgen.py`` holds the NAND2 and OAI21 cases to their hand widths. The 10 and
-       16-transistor figures are not reached and stay on the pending row ``brief:gen:solving``.
+     - Built. Objectives 1 and 2 are assumptions at their netlist bounds, so a layout that meets them
+       proves them. The effort of every case of 4 to 16 transistors, with the objectives and beside the
+       earlier models, is in ``reports/gen-effort.md`` (``scripts/gen_effort.py``). The mixed-width
+       AOI21 and OAI21 cases are drawn and proven, and the Catch2 tests hold the width model alone to
+       the hand widths of NAND2, OAI21 and ``gird_inv_2``. The 10 and 16-transistor figures are not
+       reached and stay on the pending row ``brief:gen:solving``.
    * - DR14
      - girdgen sets a port's direction from whether it touches diffusion, so the inputs of xnx2, mux2
        and cmp42 become outputs in LEF and every net into them has two drivers in a block.

@@ -3,4 +3,4 @@ mode = "flat"
 [rlimit]
 placement = 50000000
 contacts = 120000000
-margin = 320000000
+margin = 450000000

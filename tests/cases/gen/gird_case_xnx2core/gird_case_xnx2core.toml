@@ -2,5 +2,5 @@ mode = "flat"
 
 [rlimit]
 placement = 200000000
-contacts = 200000000
-margin = 200000000
+contacts = 2000000000
+margin = 2000000000

@@ -2,5 +2,5 @@ mode = "flat"
 
 [rlimit]
 placement = 1000000000
-contacts = 1000000000
-margin = 1000000000
+contacts = 2000000000
+margin = 2000000000

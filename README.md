@@ -105,13 +105,22 @@ and of every solver call, and the contact and spacing counts of the drawn layout
 short as it could be.
 
 `scripts/gen_effort.py` measures the generator on the cases in `tests/cases/gen/` and the library
-cells, and writes `reports/gen-effort.md` beside the figures of the first flat model (girdgen at
-commit b7a5e4c, built in a work tree outside the repository, with the old settings format).
+cells, and writes `reports/gen-effort.md`. The current generator (`--model objectives`,
+`reports/gen-effort-objectives.json`) is judged there: each stage's rlimit given and used, the wall
+time on one thread and the peak memory, and every proven cell must keep twice its effort as headroom.
+Beside it stand the record of the scaling repair, which solved the width alone (commit 9a1b6d7,
+`reports/gen-effort-new.json`), and of the first flat model (commit b7a5e4c, built in a work tree
+outside the repository, with the old settings format, `reports/gen-effort-foundation.json`). The
+objectives cost effort. `gird_case_aoi21` needed 7.7 million rlimit for the width alone and needs 247
+million with them, for 8 sites instead of 6. The 10 and 16-transistor cases are not proven within 2000
+million (see the pending list).
+
 `scripts/gen_levers.sh` builds girdgen once for each patch in `bench/levers/`, each of which removes
-one lever, and the report sets their effort beside the unpatched build. The placement stage was also
-run against its removal with `--verbose` on `gird_case_xnx2core`, whose first widths have no placement
-(`build/levers/NAME/build/girdgen --template template/gird.toml --cell gird_case_xnx2core --cells
-tests/cases/gen --verbose`, with the case's own rlimit).
+one lever, and the report sets their effort beside the unpatched build, on the current model. The
+placement stage was also run against its removal with `--verbose` on `gird_case_xnx2core` in the
+scaling repair, whose first widths have no placement (`build/levers/NAME/build/girdgen --template
+template/gird.toml --cell gird_case_xnx2core --cells tests/cases/gen --verbose`, with the case's own
+rlimit).
 
 | widths refuted | with the placement stage (rlimit) | without it (rlimit) |
 |---|---|---|
@@ -119,16 +128,18 @@ tests/cases/gen --verbose`, with the case's own rlimit).
 | 8 sites | 42,742 | 5,800,730 |
 | 9 sites | 61,887 | 12,497,149 |
 
-The placement stage therefore pays wherever the first widths have no placement. On the 4 and
-6-transistor cases the mirror pays on four of the six cells and the finger order on `gird_inv_2`, the
-one cell with parallel fingers (see the report). The row of the SAT core compares the rlimit counts of
-two different z3 solvers, which count in different units, and its wall times run from 42 % shorter to
-30 % longer than the SAT core's, so that lever is not judged. A decomposition that hands each placement
-to the routing problem as assumptions and adds the unsat core back as a cut
-(`bench/trials/decompose.patch`, measured with `scripts/gen_effort.py` as above) used 2.09, 7.56, 8.95,
-10.87, 7.83 and 2.15 million rlimit on `gird_case_nand2`, `gird_case_aoi21`, `gird_case_oai21`, the two
-mixed cases and `gird_inv_2`, against 2.12, 7.67, 7.75, 7.58, 7.27 and 1.06 million without it, so it
-was dropped.
+The placement stage therefore pays wherever the first widths have no placement, which no 4 or
+6-transistor case has. With the objectives, the mirror pays on `gird_case_aoi21` and its mixed
+variant, which its removal leaves unproven, and costs 3 to 27 % on three small cells. The columns per
+width pay on three cells and cost on three, and the finger order pays on `gird_inv_2` alone (see the
+report). The row of the SAT core compares the rlimit counts of two different z3 solvers, which count in
+different units. Without the SAT core, `gird_case_aoi21` is not proven within its 400 million, and the
+wall times of the other cells run from 73 % shorter to 74 % longer, so the SAT core stays. A
+decomposition that hands each placement to the routing problem as assumptions and adds the unsat core
+back as a cut (`bench/trials/decompose.patch`, against the scaling repair and measured with
+`scripts/gen_effort.py` as above) used 2.09, 7.56, 8.95, 10.87, 7.83 and 2.15 million rlimit on
+`gird_case_nand2`, `gird_case_aoi21`, `gird_case_oai21`, the two mixed cases and `gird_inv_2`, against
+2.12, 7.67, 7.75, 7.58, 7.27 and 1.06 million without it, so it was dropped.
 
 ## Own checks
 
