@@ -125,6 +125,16 @@ def test_accepted(generate, root, case):
 
 
 # solver limits
+# the margin stage's rlimit holds its proof but not the preference among equal layouts that follows,
+# so the layout of the proof is drawn
+def test_preference_out_of_rlimit(generate, root):
+    run = generate(root / CASES / "short_preference")
+    report = check_written(run, root)
+    answers = [(check["stage"], check["answer"]) for check in report["checks"]]
+    assert answers[-2:] == [("margin", "sat"), ("margin", "unknown")], answers
+    assert report["sites"] == 5
+
+
 @pytest.mark.parametrize("case, stage", [("tiny_rlimit", "contacts"), ("tiny_margin", "margin")])
 def test_rlimit_reached(generate, root, case, stage):
     run = generate(root / CASES / case)

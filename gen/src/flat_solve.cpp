@@ -132,13 +132,17 @@ CellResult generate_flat(const Subckt &s, const Settings &settings, const Templa
             for (size_t e = 0; e < model.edges.size(); ++e)
                 if (model.edges[e].layer == flat::MCON)
                     model.joint.add(z3::implies(li1_only, !model.UE[n][e]));
-        for (const auto &tidy : {std::vector<z3::expr>{compact, li1_only}, std::vector<z3::expr>{compact}}) {
-            std::vector<z3::expr> literals = {within, model.contacts_goal, model.margin_goal};
-            literals.insert(literals.end(), tidy.begin(), tidy.end());
-            if (check(model.ctx, model.joint, literals, sites, margin, count, checks, settings.verbose) == z3::sat) {
-                found = model.joint.get_model();
-                break;
+        // the preference proves nothing, so a call that runs out of rlimit keeps the layout found
+        try {
+            for (const auto &tidy : {std::vector<z3::expr>{compact, li1_only}, std::vector<z3::expr>{compact}}) {
+                std::vector<z3::expr> literals = {within, model.contacts_goal, model.margin_goal};
+                literals.insert(literals.end(), tidy.begin(), tidy.end());
+                if (check(model.ctx, model.joint, literals, sites, margin, count, checks, settings.verbose) == z3::sat) {
+                    found = model.joint.get_model();
+                    break;
+                }
             }
+        } catch (const SolveError &) {
         }
 
         CellResult result;

@@ -92,7 +92,8 @@ with objective 1 until one is found, then with objectives 1 and 2. The first wid
 least, because every narrower width was refuted under objective 1 or under both. Among the layouts of
 that width girdgen then takes one whose devices fill no more columns than the larger row needs and that
 draws no mcon of its own, where such a layout exists. This is a preference among equals, not an
-objective. The routing problem answers unsat only where a placement fits and routing does not. z3's
+objective. Its calls count against the margin stage's rlimit, and when that runs out the layout of the
+proof is kept. The routing problem answers unsat only where a placement fits and routing does not. z3's
 model is checked against every constraint before it is drawn, and the drawn wires are those joined to
 the net's pads, strips and rails, without dead ends.
 
