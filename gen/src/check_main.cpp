@@ -1,6 +1,5 @@
 #include <cstdio>
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <set>
 #include <sstream>
@@ -11,6 +10,7 @@
 #include "error.hpp"
 #include "magread.hpp"
 #include "margins.hpp"
+#include "report.hpp"
 
 namespace fs = std::filesystem;
 using namespace gird;
@@ -32,31 +32,6 @@ static std::string padded(const std::string &text, size_t width) {
 
 static std::string right(const std::string &text, size_t width) {
     return text.size() >= width ? text : std::string(width - text.size(), ' ') + text;
-}
-
-static std::string quoted(const std::string &text) {
-    std::string out = "\"";
-    for (char c : text) {
-        if (c == '"' || c == '\\')
-            out += '\\';
-        out += c;
-    }
-    return out + "\"";
-}
-
-static void write_json(const std::string &path, const std::string &text) {
-    fs::path target(path);
-    if (target.has_parent_path())
-        fs::create_directories(target.parent_path());
-    fs::path partial = target;
-    partial += ".partial";
-    {
-        std::ofstream out(partial, std::ios::binary);
-        out << text;
-        if (!out)
-            throw InputError(path, 0, "cannot write");
-    }
-    fs::rename(partial, target);
 }
 
 static void print_contacts(const ContactReport &r, const Template &t) {
@@ -82,7 +57,7 @@ static std::string contacts_json(const std::vector<ContactReport> &reports) {
     std::ostringstream o;
     o << "{";
     for (size_t i = 0; i < reports.size(); ++i) {
-        o << (i ? ",\n" : "\n") << "  " << quoted(reports[i].cell) << ": {";
+        o << (i ? ",\n" : "\n") << "  " << quote(reports[i].cell) << ": {";
         for (int k = 0; k < 3; ++k) {
             ContactTally c = reports[i].tally(contact_kinds[k]);
             o << (k ? ",\n" : "\n") << "    \"" << contact_kinds[k] << "\": {\"connections\": " << c.connections
@@ -108,7 +83,7 @@ static std::string margins_json(const std::vector<MarginReport> &reports) {
     std::ostringstream o;
     o << "{";
     for (size_t i = 0; i < reports.size(); ++i) {
-        o << (i ? ",\n" : "\n") << "  " << quoted(reports[i].cell) << ": {";
+        o << (i ? ",\n" : "\n") << "  " << quote(reports[i].cell) << ": {";
         const auto &layers = reports[i].layers;
         for (size_t k = 0; k < layers.size(); ++k)
             o << (k ? ",\n" : "\n") << "    \"" << layers[k].layer << "\": {\"minimum\": " << layers[k].minimum
@@ -189,14 +164,14 @@ int main(int argc, char **argv) {
             for (const auto &r : margins)
                 print_margins(r, t);
             if (!json.empty())
-                write_json(json, margins_json(margins));
+                write_file(json, margins_json(margins));
             return 0;
         }
 
         for (const auto &r : contacts)
             print_contacts(r, t);
         if (!json.empty())
-            write_json(json, contacts_json(contacts));
+            write_file(json, contacts_json(contacts));
         int failures = 0;
         for (const auto &r : contacts)
             for (const auto &c : r.connections)

@@ -1,6 +1,5 @@
 #include <cstdlib>
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <string>
 
@@ -17,19 +16,6 @@ using namespace gird;
 
 static const char *usage =
     "usage: girdgen --template TEMPLATE --cell CELL [--cells DIR] [--out DIR] [--report DIR] [--verbose]\n";
-
-static void write_file(const fs::path &path, const std::string &text) {
-    fs::create_directories(path.parent_path());
-    fs::path partial = path;
-    partial += ".partial";
-    {
-        std::ofstream out(partial, std::ios::binary);
-        out << text;
-        if (!out)
-            throw InputError(path.string(), 0, "cannot write");
-    }
-    fs::rename(partial, path);
-}
 
 int main(int argc, char **argv) {
     std::string template_path, cell, cells = "cells", out = "build/mag", report = "build/gen";
@@ -87,8 +73,8 @@ int main(int argc, char **argv) {
         CellResult result = settings.mode == "flat" ? generate_flat(sub, settings, t) : generate_fixed(sub, settings, t);
         std::string mag = mag_text(result.layout, generator);
         std::string json = report_json(result, t, settings, kit, generator);
-        write_file(fs::path(out) / (cell + ".mag"), mag);
-        write_file(fs::path(report) / (cell + ".json"), json);
+        write_file((fs::path(out) / (cell + ".mag")).string(), mag);
+        write_file((fs::path(report) / (cell + ".json")).string(), json);
         std::cout << cell << ": " << result.sites << " sites";
         for (const auto &st : result.stages)
             std::cout << ", " << st.name << " " << st.result << " (rlimit " << st.used << " of " << st.rlimit << ")";

@@ -1,6 +1,7 @@
 #include "report.hpp"
 
 #include <cmath>
+#include <filesystem>
 #include <fstream>
 #include <iomanip>
 #include <sstream>
@@ -36,7 +37,7 @@ KitSize kit_cell_size(const std::string &lef_path, const std::string &cell) {
     return k;
 }
 
-static std::string quote(const std::string &s) {
+std::string quote(const std::string &s) {
     std::string out = "\"";
     for (char c : s) {
         if (c == '"' || c == '\\')
@@ -44,6 +45,21 @@ static std::string quote(const std::string &s) {
         out += c;
     }
     return out + "\"";
+}
+
+void write_file(const std::string &path, const std::string &text) {
+    std::filesystem::path target(path);
+    if (target.has_parent_path())
+        std::filesystem::create_directories(target.parent_path());
+    std::filesystem::path partial = target;
+    partial += ".partial";
+    {
+        std::ofstream out(partial, std::ios::binary);
+        out << text;
+        if (!out)
+            throw InputError(path, 0, "cannot write");
+    }
+    std::filesystem::rename(partial, target);
 }
 
 static std::string fixed(double v, int places) {
