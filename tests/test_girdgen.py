@@ -32,7 +32,7 @@ def check_written(run, root):
     assert report["cell"] == run.cell
     for stage in report["stages"]:
         assert {"name", "rlimit", "rlimit_used", "result"} <= stage.keys()
-        assert stage["result"] == "optimal", stage
+        assert stage["result"] == ("probe" if stage["name"] == "general" else "optimal"), stage
 
     text = run.mag.read_text()
     assert text.splitlines()[0] == "magic"
@@ -194,8 +194,10 @@ def inv2(generate, root):
 
 def test_inv2_width(inv2, root):
     report = check_written(inv2, root)
+    # the general model's rlimit caps each probe on its own, so it is no budget to keep headroom in
     for stage in report["stages"]:
-        assert stage["rlimit"] >= 2 * stage["rlimit_used"], stage
+        if stage["name"] != "general":
+            assert stage["rlimit"] >= 2 * stage["rlimit_used"], stage
     hand = tomllib.loads((root / "tests/cases/inv2_width.toml").read_text())
     # the objectives only add constraints, so the width alone is a lower bound
     assert report["sites"] >= hand["sites"]

@@ -8,7 +8,9 @@ TEMPLATE = Path("template/gird.toml")
 KINDS = ("diff", "poly", "mcon")
 COUNTS = ("connections", "with_two", "single_where_two_fit", "single_where_one_fits")
 LIBRARY = sorted(path.name for path in Path(__file__).resolve().parent.parent.glob("cells/gird_*"))
-CASES = ["gird_case_nand2", "gird_case_oai21"]
+# the aoi21 case doubles its mcons both side by side and stacked; whether a case's layout faces li1
+# of another net across a column is a property of its drawn layout
+CASES = {"gird_case_nand2": False, "gird_case_oai21": True, "gird_case_aoi21": True}
 
 
 def measured(root, girdcheck, tmp_path, mag):
@@ -59,7 +61,7 @@ def test_library_cell_figures_agree(root, girdcheck, tmp_path, cell):
         assert contacts["value"] == sum(report["contacts"][kind]["with_two"] for kind in KINDS)
 
 
-@pytest.mark.parametrize("case", CASES)
+@pytest.mark.parametrize("case", sorted(CASES))
 def test_case_figures_agree(generate, root, girdcheck, tmp_path, case):
     run = generate(root / "tests/cases/gen" / case)
     assert run.returncode == 0, run.stderr
@@ -68,5 +70,5 @@ def test_case_figures_agree(generate, root, girdcheck, tmp_path, case):
     agree(report, figures)
     reached(report)
 
-    # these cases face li1 of other nets across columns, so the relaxed count is not empty
-    assert report["spacings"]["li1"]["relaxed"] > 0
+    # where the layout faces li1 of other nets across columns, the relaxed count is not empty
+    assert (report["spacings"]["li1"]["relaxed"] > 0) == CASES[case]

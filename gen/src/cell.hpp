@@ -23,6 +23,15 @@ struct CheckReport {
     int sites = 0;
     std::string answer;
     long used = 0;
+    std::string model;   // style or general
+    double seconds = 0;  // wall time, a measurement only
+};
+
+// how a width of the search was settled: no placement, refuted, or the layout drawn, and by which model
+struct WidthReport {
+    int sites = 0;
+    std::string outcome;
+    std::string model;
 };
 
 // what the drawn layout holds, counted the way the contact report and the margin figures count it
@@ -45,6 +54,9 @@ struct CellResult {
     int transistors = 0;
     std::vector<StageReport> stages;
     std::vector<CheckReport> checks;
+    std::vector<WidthReport> widths;
+    std::string routing;   // the model that drew the layout
+    bool fixed = false;    // a fixed placement, routed at its own width
     Figures figures;
 };
 

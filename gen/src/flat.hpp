@@ -14,6 +14,10 @@ enum Row { NROW = 0, PROW = 1 };
 enum Layer { LI1 = 0, MET1 = 1, MCON = 2, RAIL = 3 };
 enum class Side { GATE, DRAIN, SOURCE };
 
+// general: each net joined by Boolean commodity flow over the whole grid; style: one horizontal trunk
+// a net with a vertical riser to it in each gap column that holds the net's diffusion or gate jog
+enum class Routing { GENERAL, STYLE };
+
 struct NetInfo {
     std::string name;
     bool port = false;
@@ -49,6 +53,20 @@ struct Run {
 };
 
 // distances in 5 nm units, from the template's rules
+// two mcons of one net joined on li1 and met1: side by side on one track in neighbouring gap
+// columns, or stacked two tracks apart in one gap column
+struct Pair {
+    int net;
+    std::vector<int> edges;   // the two mcons and the li1 and met1 that join them
+    z3::expr chosen;
+};
+
+// where a device stands when a case fixes its placement
+struct Fixed {
+    int column;
+    bool flipped;
+};
+
 struct Distances {
     long cut = 0;          // half a contact
     long edge = 0;         // cell edge to the outer gap centre
@@ -65,7 +83,7 @@ Distances distances(const Template &t);
 
 class Model {
 public:
-    Model(const Subckt &s, const Settings &settings, const Template &t, int columns);
+    Model(const Subckt &s, const Settings &settings, const Template &t, int columns, Routing routing = Routing::GENERAL);
 
     const Subckt &sub;
     const Settings &set;
@@ -73,6 +91,8 @@ public:
     Distances dist;
     int S = 0;   // gate columns
     int K = 0;   // x-order columns
+    Routing routing;
+    bool fixed_placement = false;   // set before build(): no symmetry is broken
 
     z3::context ctx;
     z3::solver relax;   // placement alone
@@ -104,6 +124,8 @@ public:
     std::map<int, std::vector<z3::expr>> UN, UE;        // net -> node or edge in use
     std::map<int, std::vector<z3::expr>> forced_node, forced_edge;
     std::map<int, std::vector<Run>> runs;
+    std::vector<Pair> pairs;
+    std::map<int, std::vector<std::vector<z3::expr>>> reasons;   // net -> edge -> what may put the edge in use
 
     // objectives: two contacts on every connection that can take them, and no spacing at the
     // kit minimum on li1 or met1; each is an assumption, so a layout that meets it proves it
@@ -113,6 +135,7 @@ public:
     Figures figures;
 
     void classify_nets();
+    void fix(const std::map<std::string, Fixed> &where);
     void build();
     z3::expr width_within(int sites);
     int lower_bound() const;
@@ -163,8 +186,13 @@ private:
     void build_grid();
     void route();
     void pins();
+    void pair_up();
     void connect();
+    void trunks();
+    void explain();
     void objectives();
+    bool supply(int n) const { return n == vgnd || n == vpwr; }
+    int rail_of(int v) const;
     Figures tally(const z3::model &m, const std::map<int, std::vector<bool>> &kept_nodes,
                   const std::map<int, std::vector<bool>> &kept_edges, int sites);
 };

@@ -1,9 +1,43 @@
 #include <algorithm>
+#include <functional>
 #include <numeric>
 
 #include "flat.hpp"
 
 namespace gird::flat {
+
+// the two forms of a doubled li1 to met1 connection: side by side on one track across a gate
+// column, or stacked in one gap column two tracks apart, which costs no width
+void Model::pair_up() {
+    for (int n : routed) {
+        if (routing == Routing::STYLE && supply(n))
+            continue;
+        for (int col = 0; col < K; col += 2)
+            for (int t = tpl.met1_low; t <= tpl.met1_high; ++t) {
+                auto mcon = [&](int c, int k) { return find_edge(node(LI1, c, k), node(MET1, c, k)); };
+                std::vector<std::pair<std::string, std::vector<int>>> forms;
+                if (col + 2 < K)
+                    forms.push_back({"side", {mcon(col, t), mcon(col + 2, t), find_edge(node(LI1, col, t), node(LI1, col + 1, t)),
+                                              find_edge(node(LI1, col + 1, t), node(LI1, col + 2, t)),
+                                              find_edge(node(MET1, col, t), node(MET1, col + 2, t))}});
+                if (t + 2 <= tpl.met1_high)
+                    forms.push_back({"stack", {mcon(col, t), mcon(col, t + 2), find_edge(node(LI1, col, t), node(LI1, col, t + 1)),
+                                               find_edge(node(LI1, col, t + 1), node(LI1, col, t + 2)),
+                                               find_edge(node(MET1, col, t), node(MET1, col, t + 1)),
+                                               find_edge(node(MET1, col, t + 1), node(MET1, col, t + 2))}});
+                for (auto &[form, list] : forms) {
+                    z3::expr chosen = bool_var("pair_" + form + "_" + nets[n].name + "_" + std::to_string(col) + "_" + std::to_string(t));
+                    std::vector<z3::expr> needs;
+                    for (int e : list) {
+                        needs.push_back(UE[n][e]);
+                        reasons[n][e].push_back(chosen);
+                    }
+                    add_route(z3::implies(chosen, all(needs)));
+                    pairs.push_back({n, list, chosen});
+                }
+            }
+    }
+}
 
 void Model::objectives() {
     int tracks = tpl.track_count;
@@ -44,25 +78,17 @@ void Model::objectives() {
         add_route(z3::implies(contacts_goal && used[c], two));
     }
 
-    // an mcon pairs with one on the same track in the next gap column, joined on li1 and met1
-    auto pair = [&](int n, int col, int other, int t) {
-        int lo = std::min(col, other);
-        return UE[n][find_edge(node(LI1, col, t), node(MET1, col, t))] &&
-               UE[n][find_edge(node(LI1, other, t), node(MET1, other, t))] &&
-               UE[n][find_edge(node(LI1, lo, t), node(LI1, lo + 1, t))] &&
-               UE[n][find_edge(node(LI1, lo + 1, t), node(LI1, lo + 2, t))] &&
-               UE[n][find_edge(node(MET1, lo, t), node(MET1, lo + 2, t))];
-    };
+    // every mcon has a partner
+    std::map<std::pair<int, int>, std::vector<z3::expr>> partners;   // net, mcon edge -> pairs
+    for (const Pair &p : pairs)
+        for (int e : p.edges)
+            if (edges[e].layer == MCON)
+                partners[{p.net, e}].push_back(p.chosen);
     for (int col = 0; col < K; col += 2)
         for (int t = tpl.met1_low; t <= tpl.met1_high; ++t) {
             int e = find_edge(node(LI1, col, t), node(MET1, col, t));
-            for (int n : routed) {
-                std::vector<z3::expr> partners;
-                for (int other : {col - 2, col + 2})
-                    if (other >= 0 && other < K)
-                        partners.push_back(pair(n, col, other, t));
-                add_route(z3::implies(contacts_goal && UE[n][e], any(partners)));
-            }
+            for (int n : routed)
+                add_route(z3::implies(contacts_goal && UE[n][e], any(partners[{n, e}])));
         }
 
     // li1 on neighbouring tracks of one column, the rails included, holds one net or leaves a track empty
@@ -145,35 +171,45 @@ Figures Model::tally(const z3::model &m, const std::map<int, std::vector<bool>> 
             f.poly.single_where_two_fit++;
     }
 
-    // mcons joined along a track form one connection; the rails are one each
-    for (int t = tpl.met1_low; t <= tpl.met1_high; ++t) {
-        int run = 0, run_net = -1;
-        auto close = [&]() {
-            if (run == 0)
-                return;
-            f.mcon.connections++;
-            if (run >= 2)
-                f.mcon.with_two++;
-            else
-                f.mcon.single_where_two_fit++;
-            run = 0;
-        };
-        for (int col = 0; col < K; col += 2) {
-            int li = node(LI1, col, t), metal = node(MET1, col, t);
-            int n = net_at[metal];
-            bool cut = n >= 0 && kept_edge(n, li, metal);
-            if (!cut) {
-                close();
-                continue;
-            }
-            bool joined = run > 0 && run_net == n && kept_edge(n, node(LI1, col - 2, t), node(LI1, col - 1, t)) &&
-                          kept_edge(n, node(LI1, col - 1, t), li) && kept_edge(n, node(MET1, col - 2, t), metal);
-            if (!joined)
-                close();
-            run++;
-            run_net = n;
-        }
-        close();
+    // an mcon connection is a piece of the net's li1 and met1 overlap: gap nodes holding both,
+    // joined where both layers run between them; the rails are one connection each
+    std::map<std::pair<int, int>, std::pair<int, int>> parent;   // gap node -> its piece's root
+    auto overlaps = [&](int col, int t) {
+        int n = net_at[node(MET1, col, t)];
+        return n >= 0 && net_at[node(LI1, col, t)] == n ? n : -1;
+    };
+    std::function<std::pair<int, int>(std::pair<int, int>)> root = [&](std::pair<int, int> at) {
+        while (parent[at] != at)
+            at = parent[at] = parent[parent[at]];
+        return at;
+    };
+    for (int col = 0; col < K; col += 2)
+        for (int t = tpl.met1_low; t <= tpl.met1_high; ++t)
+            if (overlaps(col, t) >= 0)
+                parent[{col, t}] = {col, t};
+    for (auto &[at, up] : parent) {
+        auto [col, t] = at;
+        int n = overlaps(col, t);
+        if (col + 2 < K && overlaps(col + 2, t) == n && kept_edge(n, node(LI1, col, t), node(LI1, col + 1, t)) &&
+            kept_edge(n, node(LI1, col + 1, t), node(LI1, col + 2, t)) && kept_edge(n, node(MET1, col, t), node(MET1, col + 2, t)))
+            parent[root(at)] = root({col + 2, t});
+        if (t < tpl.met1_high && overlaps(col, t + 1) == n && kept_edge(n, node(LI1, col, t), node(LI1, col, t + 1)) &&
+            kept_edge(n, node(MET1, col, t), node(MET1, col, t + 1)))
+            parent[root(at)] = root({col, t + 1});
+    }
+    std::map<std::pair<int, int>, int> cuts;
+    for (auto &[at, up] : parent) {
+        auto [col, t] = at;
+        int n = overlaps(col, t);
+        if (kept_edge(n, node(LI1, col, t), node(MET1, col, t)))
+            cuts[root(at)]++;
+    }
+    for (auto &[piece, count] : cuts) {
+        f.mcon.connections++;
+        if (count >= 2)
+            f.mcon.with_two++;
+        else
+            f.mcon.single_where_two_fit++;
     }
     count_rails(f.mcon, tpl, sites * tpl.site_width);
 

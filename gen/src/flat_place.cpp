@@ -31,8 +31,8 @@ Distances distances(const Template &t) {
     return d;
 }
 
-Model::Model(const Subckt &s, const Settings &settings, const Template &t, int columns)
-    : sub(s), set(settings), tpl(t), dist(distances(t)), S(columns), K(2 * columns + 1), relax(ctx, "QF_FD"),
+Model::Model(const Subckt &s, const Settings &settings, const Template &t, int columns, Routing kind)
+    : sub(s), set(settings), tpl(t), dist(distances(t)), S(columns), K(2 * columns + 1), routing(kind), relax(ctx, "QF_FD"),
       joint(ctx, "QF_FD") {}
 
 z3::expr Model::any(const std::vector<z3::expr> &v) { return join(v, true); }
@@ -221,6 +221,10 @@ void Model::place() {
                     add_place(z3::implies(A[d1][c] && A[d2][c + 1], ok));
             }
 
+    // a fixed placement keeps whichever order and image it was given
+    if (fixed_placement)
+        return;
+
     // parallel fingers on the same nets stand in a fixed order
     std::vector<bool> grouped(nd, false);
     for (int d1 = 0; d1 < nd; ++d1) {
@@ -377,8 +381,22 @@ void Model::build() {
     build_grid();
     route();
     pins();
-    connect();
+    pair_up();
+    if (routing == Routing::STYLE)
+        trunks();
+    else
+        connect();
+    explain();
     objectives();
+}
+
+// a case that fixes its placement leaves routing alone to the solver
+void Model::fix(const std::map<std::string, Fixed> &where) {
+    for (int d = 0; d < (int)sub.devices.size(); ++d) {
+        const Fixed &f = where.at(dev(d).name);
+        add_place(A[d][f.column]);
+        add_place(f.flipped ? F[d] : !F[d]);
+    }
 }
 
 }

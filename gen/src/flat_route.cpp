@@ -97,6 +97,7 @@ void Model::route() {
             ue.push_back(bool_var("e_" + nets[n].name + "_" + std::to_string(e)));
         UN[n] = un;
         UE[n] = ue;
+        reasons[n].assign(edges.size(), {});
         forced_node[n] = std::vector<z3::expr>(nodes.size(), fls());
         forced_edge[n] = std::vector<z3::expr>(edges.size(), fls());
     }
@@ -284,25 +285,36 @@ void Model::pins() {
                     choices.push_back(chosen);
                 }
         add_route(z3::atleast(choices, 1));
+
+        // a pin run takes in a pad or a contact strip of its net, so it never stands apart from the
+        // net's wires
+        for (const Run &run : list) {
+            std::vector<z3::expr> touch;
+            for (int col = run.col; col <= run.col + run.steps; ++col) {
+                int v = node(LI1, col, run.track);
+                if (!z3::eq(forced_node[n][v], fls()))
+                    touch.push_back(forced_node[n][v]);
+            }
+            add_route(z3::implies(run.chosen, any(touch)));
+            for (int col = run.col; col < run.col + run.steps; ++col)
+                reasons[n][find_edge(node(LI1, col, run.track), node(LI1, col + 1, run.track))].push_back(run.chosen);
+        }
         runs.emplace(n, list);
     }
+}
+
+int Model::rail_of(int v) const {
+    const Node &nd = nodes[v];
+    if (nd.layer != LI1)
+        return -1;
+    return nd.track == 0 ? vgnd : nd.track == tpl.track_count - 1 ? vpwr : -1;
 }
 
 // every terminal of a net is reached by a path of its own from the net's root (Boolean commodity
 // flow), and a rail is the root of a supply
 void Model::connect() {
     int count = (int)nodes.size();
-    int tracks = tpl.track_count;
-    auto rail_of = [&](int v) {
-        const Node &nd = nodes[v];
-        if (nd.layer != LI1)
-            return -1;
-        return nd.track == 0 ? vgnd : nd.track == tracks - 1 ? vpwr : -1;
-    };
-
     for (int n : routed) {
-        bool supply = n == vgnd || n == vpwr;
-
         // terminals: node -> condition
         std::vector<std::map<int, z3::expr>> terminals;
         for (int d = 0; d < (int)sub.devices.size(); ++d)
@@ -321,13 +333,11 @@ void Model::connect() {
                 terminals.push_back(where);
             }
         std::map<int, z3::expr> root;
-        if (!supply && !terminals.empty()) {
+        if (!supply(n) && !terminals.empty()) {
             root = terminals.front();
             terminals.erase(terminals.begin());
         }
 
-        // flows
-        std::vector<std::vector<z3::expr>> on_edge(edges.size());
         for (size_t k = 0; k < terminals.size(); ++k) {
             std::vector<std::vector<z3::expr>> ins(count), outs(count);
             for (int e = 0; e < (int)edges.size(); ++e) {
@@ -345,7 +355,7 @@ void Model::connect() {
                     z3::expr f = bool_var("f" + std::to_string(dir) + "_" + id);
                     outs[from].push_back(f);
                     ins[to].push_back(f);
-                    on_edge[e].push_back(f);
+                    reasons[n][e].push_back(f);
                     add_route(z3::implies(f, UE[n][e]));
                 }
             }
@@ -380,41 +390,29 @@ void Model::connect() {
                 if (ins[v].empty() && rail_of(v) < 0)
                     add_route(!condition);
         }
+    }
+}
 
-        // no wire without a path through it, and no node without a wire
-        // a pin run takes in a pad or a contact strip of its net, which the flows join to the root;
-        // a node reached by flow alone would not do, because z3 can close a flow cycle through the run
-        if (runs.count(n))
-            for (const Run &run : runs[n]) {
-                std::vector<z3::expr> touch;
-                for (int col = run.col; col <= run.col + run.steps; ++col) {
-                    int v = node(LI1, col, run.track);
-                    if (!z3::eq(forced_node[n][v], fls()))
-                        touch.push_back(forced_node[n][v]);
-                }
-                add_route(z3::implies(run.chosen, any(touch)));
-            }
-        std::vector<std::vector<z3::expr>> by_run(edges.size());
-        if (runs.count(n))
-            for (const Run &run : runs[n])
-                for (int col = run.col; col < run.col + run.steps; ++col)
-                    by_run[find_edge(node(LI1, col, run.track), node(LI1, col + 1, run.track))].push_back(run.chosen);
+// no wire without a reason (a path, a trunk or riser, a pin, a strip, a pad or an mcon pair), and no
+// node without a wire
+void Model::explain() {
+    int count = (int)nodes.size();
+    for (int n : routed) {
         for (int e = 0; e < (int)edges.size(); ++e) {
             if (edges[e].layer == RAIL)
                 continue;
-            std::vector<z3::expr> reasons = on_edge[e];
+            std::vector<z3::expr> why = reasons[n][e];
             if (!z3::eq(forced_edge[n][e], fls()))
-                reasons.push_back(forced_edge[n][e]);
-            reasons.insert(reasons.end(), by_run[e].begin(), by_run[e].end());
-            add_route(z3::implies(UE[n][e], any(reasons)));
+                why.push_back(forced_edge[n][e]);
+            add_route(z3::implies(UE[n][e], any(why)));
         }
         for (int v = 0; v < count; ++v) {
-            std::vector<z3::expr> reasons;
+            std::vector<z3::expr> why;
             for (int e : incident[v])
-                reasons.push_back(UE[n][e]);
+                why.push_back(UE[n][e]);
             if (!z3::eq(forced_node[n][v], fls()))
-                reasons.push_back(forced_node[n][v]);
-            add_route(z3::implies(UN[n][v], any(reasons)));
+                why.push_back(forced_node[n][v]);
+            add_route(z3::implies(UN[n][v], any(why)));
         }
 
         // a met1 loop around one grid cell encloses less than the m1.7 hole area

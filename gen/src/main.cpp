@@ -15,11 +15,12 @@ namespace fs = std::filesystem;
 using namespace gird;
 
 static const char *usage =
-    "usage: girdgen --template TEMPLATE --cell CELL [--cells DIR] [--out DIR] [--report DIR] [--verbose]\n";
+    "usage: girdgen --template TEMPLATE --cell CELL [--cells DIR] [--settings FILE] [--out DIR] [--report DIR]\n"
+    "               [--routing style|general] [--verbose]\n";
 
 int main(int argc, char **argv) {
-    std::string template_path, cell, cells = "cells", out = "build/mag", report = "build/gen";
-    bool verbose = false;
+    std::string template_path, cell, cells = "cells", out = "build/mag", report = "build/gen", settings_path;
+    bool verbose = false, general = false;
     for (int i = 1; i < argc; ++i) {
         std::string arg = argv[i];
         auto value = [&]() -> std::string {
@@ -35,12 +36,22 @@ int main(int argc, char **argv) {
             cell = value();
         else if (arg == "--cells")
             cells = value();
+        else if (arg == "--settings")
+            settings_path = value();
         else if (arg == "--out")
             out = value();
         else if (arg == "--report")
             report = value();
         else if (arg == "--verbose")
             verbose = true;
+        else if (arg == "--routing") {
+            std::string routing = value();
+            if (routing != "style" && routing != "general") {
+                std::cerr << "girdgen: --routing takes style or general\n" << usage;
+                return 2;
+            }
+            general = routing == "general";
+        }
         else {
             std::cerr << "girdgen: unknown argument " << arg << "\n" << usage;
             return 2;
@@ -51,12 +62,14 @@ int main(int argc, char **argv) {
         return 2;
     }
 
-    std::string generator = "girdgen --template " + template_path + " --cell " + cell;
+    std::string generator = "girdgen --template " + template_path + " --cell " + cell + (settings_path.empty() ? "" : " --settings " + settings_path) +
+                            (general ? " --routing general" : "");
     try {
         Template t = read_template(template_path);
         fs::path dir = fs::path(cells) / cell;
-        Settings settings = read_settings((dir / (cell + ".toml")).string());
+        Settings settings = read_settings(settings_path.empty() ? (dir / (cell + ".toml")).string() : settings_path);
         settings.verbose = verbose;
+        settings.general = general;
         Subckt sub = read_subckt((dir / (cell + ".spice")).string(), cell, t);
         read_directions((dir / (cell + ".v")).string(), sub);
 

@@ -77,6 +77,8 @@ std::string report_json(const CellResult &r, const Template &t, const Settings &
     o << "  \"girdgen_version\": " << quote(GIRDGEN_VERSION) << ",\n";
     o << "  \"z3_version\": " << quote(z3_version()) << ",\n";
     o << "  \"mode\": " << quote(s.mode) << ",\n";
+    o << "  \"routing\": " << (r.routing.empty() ? "null" : quote(r.routing)) << ",\n";
+    o << "  \"fixed_placement\": " << (r.fixed ? "true" : "false") << ",\n";
     o << "  \"transistors\": " << r.transistors << ",\n";
     o << "  \"sites\": " << r.sites << ",\n";
     o << "  \"width_um\": " << fixed(width, 3) << ",\n";
@@ -117,9 +119,17 @@ std::string report_json(const CellResult &r, const Template &t, const Settings &
     for (size_t i = 0; i < r.checks.size(); ++i) {
         const auto &c = r.checks[i];
         o << (i ? ",\n" : "\n") << "    {\"stage\": " << quote(c.stage) << ", \"sites\": " << c.sites
-          << ", \"answer\": " << quote(c.answer) << ", \"rlimit_used\": " << c.used << "}";
+          << ", \"model\": " << quote(c.model) << ", \"answer\": " << quote(c.answer) << ", \"rlimit_used\": " << c.used
+          << ", \"seconds\": " << fixed(c.seconds, 3) << "}";
     }
-    o << (r.checks.empty() ? "]\n" : "\n  ]\n");
+    o << (r.checks.empty() ? "],\n" : "\n  ],\n");
+    o << "  \"widths\": [";
+    for (size_t i = 0; i < r.widths.size(); ++i) {
+        const auto &w = r.widths[i];
+        o << (i ? ",\n" : "\n") << "    {\"sites\": " << w.sites << ", \"outcome\": " << quote(w.outcome)
+          << ", \"decided_by\": " << quote(w.model) << "}";
+    }
+    o << (r.widths.empty() ? "]\n" : "\n  ]\n");
     o << "}\n";
     return o.str();
 }

@@ -22,15 +22,17 @@ static gird::CellResult inverter(long rlimit, int max_sites = 62) {
     s.rlimit["placement"] = 2000000;
     s.rlimit["contacts"] = rlimit;
     s.rlimit["margin"] = rlimit;
+    s.rlimit["general"] = rlimit;
     return gird::generate_flat(sub, s, t);
 }
 
 TEST_CASE("gird_inv_2 solves to its proven width") {
     auto r = inverter(40000000);
     CHECK(r.sites == 5);
-    REQUIRE(r.stages.size() == 4);
+    CHECK(r.routing == "style");
+    REQUIRE(r.stages.size() == 5);
     for (const auto &stage : r.stages) {
-        CHECK(stage.result == "optimal");
+        CHECK(stage.result == (stage.name == "general" ? "probe" : "optimal"));
         CHECK(stage.used <= stage.rlimit);
     }
     CHECK(r.stages[0].name == "placement");
@@ -39,10 +41,23 @@ TEST_CASE("gird_inv_2 solves to its proven width") {
     CHECK(r.stages[1].used > 0);
     CHECK(r.stages[2].name == "margin");
     CHECK(r.stages[2].value == 0);
-    CHECK(r.stages[3].name == "width");
-    CHECK(r.stages[3].value == 5);
+    CHECK(r.stages[3].name == "general");
+    CHECK(r.stages[4].name == "width");
+    CHECK(r.stages[4].value == 5);
     REQUIRE(!r.checks.empty());
     CHECK(r.checks.back().answer == "sat");
+
+    // 4 sites hold a placement, and both models refute it under objective 1
+    REQUIRE(r.widths.size() == 2);
+    CHECK(r.widths[0].sites == 4);
+    CHECK(r.widths[0].outcome == "refuted");
+    CHECK(r.widths[0].model == "general");
+    CHECK(r.widths[1].sites == 5);
+    CHECK(r.widths[1].outcome == "layout");
+    int general_calls = 0;
+    for (const auto &c : r.checks)
+        general_calls += c.model == "general";
+    CHECK(general_calls == 1);
 }
 
 TEST_CASE("every connection of gird_inv_2 that can take two contacts has two") {
@@ -247,4 +262,100 @@ TEST_CASE("a second z3 solver finds no layout of gird_inv_2 in 4 sites with ever
         plain.add(m.stated[i]);
     plain.add(within);
     CHECK(plain.check() == z3::sat);
+}
+
+TEST_CASE("gird_inv_2 doubles an mcon by stacking it two tracks above another in one gap column") {
+    auto r = inverter(40000000);
+    auto t = project_template();
+    std::set<std::pair<long, long>> cuts;
+    for (const auto &c : r.layout.layers["viali"])
+        if (c.y1 > 100 && c.y2 < t.height - 100)
+            cuts.insert({(c.x1 + c.x2) / 2, (c.y1 + c.y2) / 2});
+    int stacked = 0;
+    for (const auto &[x, y] : cuts)
+        stacked += cuts.count({x, y + 2 * t.track_pitch});
+    CHECK(stacked > 0);
+    CHECK(r.figures.mcon.single_where_two_fit == 0);
+}
+
+// every net of a drawn layout is one piece that holds all its pads, strips and rails
+static void check_joined(gird::flat::Model &m, const z3::model &found) {
+    for (int n : m.routed) {
+        std::vector<int> anchors;
+        for (int v = 0; v < (int)m.nodes.size(); ++v) {
+            bool rail = m.nodes[v].layer == gird::flat::LI1 && (m.nodes[v].track == 0 || m.nodes[v].track == m.tpl.track_count - 1);
+            if (gird::flat::truth(found, m.UN[n][v]) && (rail || gird::flat::truth(found, m.forced_node[n][v])))
+                anchors.push_back(v);
+        }
+        if (anchors.empty())
+            continue;
+        std::vector<bool> seen(m.nodes.size(), false);
+        std::vector<int> queue = {anchors[0]};
+        seen[anchors[0]] = true;
+        while (!queue.empty()) {
+            int v = queue.back();
+            queue.pop_back();
+            for (int e : m.incident[v]) {
+                int w = m.edges[e].a == v ? m.edges[e].b : m.edges[e].a;
+                bool on = m.edges[e].layer == gird::flat::RAIL ? gird::flat::truth(found, m.forced_edge[n][e])
+                                                               : gird::flat::truth(found, m.UE[n][e]);
+                if (on && !seen[w]) {
+                    seen[w] = true;
+                    queue.push_back(w);
+                }
+            }
+        }
+        for (int v : anchors) {
+            INFO("net " << m.nets[n].name << " node " << v);
+            CHECK(seen[v]);
+        }
+    }
+}
+
+TEST_CASE("the trunk style joins every net of the small cases without flows") {
+    auto t = project_template();
+    for (auto [cell, sites] : {std::pair<const char *, int>{"gird_case_nand2", 4}, {"gird_case_aoi21", 6}}) {
+        std::string folder = source_dir() + "/tests/cases/gen/" + cell;
+        auto sub = gird::read_subckt(folder + "/" + cell + ".spice", cell, t);
+        gird::read_directions(folder + "/" + cell + ".v", sub);
+        gird::Settings s;
+        s.mode = "flat";
+        gird::flat::Model first(sub, s, t, 1);
+        first.classify_nets();
+        gird::flat::Model m(sub, s, t, first.columns_within(sites), gird::flat::Routing::STYLE);
+        m.classify_nets();
+        m.build();
+        z3::expr_vector assumptions(m.ctx);
+        assumptions.push_back(m.width_within(sites));
+        assumptions.push_back(m.contacts_goal);
+        assumptions.push_back(m.margin_goal);
+        INFO(cell);
+        REQUIRE(m.joint.check(assumptions) == z3::sat);
+        check_joined(m, m.joint.get_model());
+    }
+}
+
+TEST_CASE("a fixed placement is routed where it stands") {
+    auto t = project_template();
+    std::string folder = source_dir() + "/tests/cases/gen/gird_case_xnx2core";
+    auto sub = gird::read_subckt(folder + "/gird_case_xnx2core.spice", "gird_case_xnx2core", t);
+    gird::read_directions(folder + "/gird_case_xnx2core.v", sub);
+    auto s = gird::read_settings(folder + "/placement_hand18.toml");
+    auto r = gird::generate_flat(sub, s, t);
+    CHECK(r.fixed);
+    CHECK(r.sites == 18);
+    REQUIRE(r.stages.size() == 2);
+    CHECK(r.stages[0].name == "route");
+    CHECK(r.stages[0].result == "routed");
+    CHECK(r.stages[1].name == "contacts");
+    CHECK(r.stages[1].result == "refuted");
+
+    // each device's gate stands in the column the settings give, counted from the left
+    std::vector<long> gates;
+    for (const char *layer : {"scnfet", "scpfet"})
+        for (const auto &g : r.layout.layers[layer])
+            gates.push_back((g.x1 + g.x2) / 2);
+    std::sort(gates.begin(), gates.end());
+    gates.erase(std::unique(gates.begin(), gates.end()), gates.end());
+    CHECK(gates.size() == 6);
 }

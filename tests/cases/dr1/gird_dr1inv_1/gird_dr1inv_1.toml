@@ -5,3 +5,4 @@ kit_cell = "sky130_fd_sc_hd__inv_1"
 placement = 2000000
 contacts = 40000000
 margin = 40000000
+general = 20000000

@@ -4,3 +4,4 @@ mode = "flat"
 placement = 50000000
 contacts = 400000000
 margin = 400000000
+general = 20000000

@@ -19,4 +19,4 @@ lines.append(".ends")
     f"  assign Y = ~({' & '.join(inputs)});\nendmodule\n")
 (here / "nand55.toml").write_text(
     "# nand55: written by make_case.py beside it\n"
-    'mode = "flat"\n\n[rlimit]\nplacement = 1000000\nwidth = 1000000\n')
+    'mode = "flat"\n\n[rlimit]\nplacement = 1000000\ncontacts = 1000000\nmargin = 1000000\ngeneral = 1000000\n')

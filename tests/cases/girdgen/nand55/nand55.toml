@@ -5,3 +5,4 @@ mode = "flat"
 placement = 1000000
 contacts = 1000000
 margin = 1000000
+general = 1000000

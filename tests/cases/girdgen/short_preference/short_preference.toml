@@ -4,4 +4,5 @@ kit_cell = "sky130_fd_sc_hd__inv_2"
 [rlimit]
 placement = 2000000
 contacts = 40000000
-margin = 300000
+margin = 10000
+general = 20000000

@@ -5,3 +5,4 @@ kit_cell = "sky130_fd_sc_hd__inv_2"
 placement = 2000000
 contacts = 40000000
 margin = 1000
+general = 20000000

@@ -4,3 +4,4 @@ mode = "flat"
 placement = 100
 contacts = 40000000
 margin = 40000000
+general = 20000000

@@ -6,3 +6,4 @@ contacts = 40000000
 margin = 40000000
 colour = 1000
 placement = 2000000
+general = 20000000
