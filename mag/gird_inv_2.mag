@@ -7,120 +7,97 @@ rect -38 544 498 1126
 << pwell >>
 rect 0 0 460 544
 << ndiff >>
-rect 33 269 195 399
-rect 271 269 427 399
+rect 55 269 404 399
 << pdiff >>
-rect 33 689 195 889
-rect 271 689 427 889
+rect 55 689 404 889
 << poly >>
-rect 86 477 140 611
-rect 98 243 128 477
-rect 98 611 128 915
-rect 322 477 376 611
-rect 334 243 364 477
-rect 334 611 364 915
+rect 131 477 185 611
+rect 143 243 173 477
+rect 143 611 173 915
+rect 279 477 333 611
+rect 291 243 321 477
+rect 291 611 321 915
 << scnfet >>
-rect 98 269 128 399
-rect 334 269 364 399
+rect 143 269 173 399
+rect 291 269 321 399
 << scpfet >>
-rect 98 689 128 889
-rect 334 689 364 889
+rect 143 689 173 889
+rect 291 689 321 889
 << ndiffc >>
-rect 45 289 79 323
-rect 45 357 79 391
-rect 149 289 183 323
-rect 149 357 183 391
-rect 283 289 317 323
-rect 283 357 317 391
-rect 381 289 415 323
-rect 381 357 415 391
+rect 67 289 101 323
+rect 67 357 101 391
+rect 215 289 249 323
+rect 215 357 249 391
+rect 358 289 392 323
+rect 358 357 392 391
 << pdiffc >>
-rect 45 697 79 731
-rect 45 765 79 799
-rect 45 833 79 867
-rect 149 697 183 731
-rect 149 765 183 799
-rect 149 833 183 867
-rect 283 697 317 731
-rect 283 765 317 799
-rect 283 833 317 867
-rect 381 697 415 731
-rect 381 765 415 799
-rect 381 833 415 867
+rect 67 697 101 731
+rect 67 765 101 799
+rect 67 833 101 867
+rect 215 697 249 731
+rect 215 765 249 799
+rect 215 833 249 867
+rect 358 697 392 731
+rect 358 765 392 799
+rect 358 833 392 867
 << polycont >>
-rect 96 493 130 527
-rect 96 561 130 595
-rect 332 493 366 527
-rect 332 561 366 595
+rect 141 493 175 527
+rect 141 561 175 595
+rect 289 493 323 527
+rect 289 561 323 595
 << locali >>
 rect 0 -17 460 51
 rect 0 1037 460 1105
-rect 45 51 79 407
-rect 45 681 79 1037
-rect 80 493 146 561
-rect 80 561 366 595
-rect 149 153 317 187
-rect 149 187 183 407
-rect 149 681 183 697
-rect 149 697 317 731
-rect 149 731 183 765
-rect 149 765 317 799
-rect 149 799 183 833
-rect 149 833 317 867
-rect 149 867 183 901
-rect 149 901 317 935
-rect 223 289 317 323
-rect 283 187 317 289
-rect 283 323 317 407
-rect 283 681 317 697
-rect 283 731 317 765
-rect 283 799 317 833
-rect 283 867 317 901
-rect 332 477 366 561
-rect 332 595 366 611
-rect 381 51 415 407
-rect 381 681 415 1037
+rect 67 51 101 407
+rect 67 493 101 833
+rect 67 833 175 867
+rect 67 867 101 883
+rect 141 477 175 561
+rect 141 561 339 595
+rect 141 595 175 611
+rect 215 153 249 407
+rect 215 493 392 527
+rect 215 681 249 1037
+rect 273 527 339 561
+rect 358 51 392 407
+rect 358 629 392 883
 << viali >>
 rect 29 -17 63 17
 rect 29 1071 63 1105
+rect 67 493 101 527
+rect 67 629 101 663
 rect 121 -17 155 17
 rect 121 1071 155 1105
-rect 149 153 183 187
-rect 149 697 183 731
 rect 213 -17 247 17
 rect 213 1071 247 1105
-rect 283 153 317 187
-rect 283 697 317 731
+rect 215 153 249 187
+rect 215 289 249 323
 rect 305 -17 339 17
 rect 305 1071 339 1105
+rect 358 629 392 663
+rect 358 765 392 799
 rect 397 -17 431 17
 rect 397 1071 431 1105
 << metal1 >>
 rect 0 -62 460 62
 rect 0 1026 460 1150
-rect 48 156 329 184
-rect 48 184 76 292
-rect 48 292 412 320
-rect 48 564 180 592
-rect 48 592 76 700
-rect 48 700 329 728
-rect 137 147 195 156
-rect 137 184 195 193
-rect 137 691 195 700
-rect 137 728 195 737
-rect 152 428 314 456
-rect 152 456 180 564
-rect 271 147 329 156
-rect 271 184 329 193
-rect 271 691 329 700
-rect 271 728 329 737
-rect 286 360 412 388
-rect 286 388 314 428
-rect 384 320 412 360
+rect 55 487 113 533
+rect 55 623 113 632
+rect 55 632 404 660
+rect 55 660 113 669
+rect 70 533 98 623
+rect 203 147 261 193
+rect 203 283 261 329
+rect 218 193 246 283
+rect 218 329 246 632
+rect 346 623 404 632
+rect 346 660 404 669
+rect 346 759 404 805
+rect 361 669 389 759
 << labels >>
-flabel locali s 321 577 323 579 0 FreeSans 200 0 0 0 A
+flabel locali s 321 509 323 511 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 229 305 231 307 0 FreeSans 200 0 0 0 Y
+flabel locali s 137 849 139 851 0 FreeSans 200 0 0 0 Y
 port 2 nsew signal output
 flabel metal1 s 0 -62 460 62 0 FreeSans 200 0 0 0 VGND
 port 3 nsew ground bidirectional abutment
