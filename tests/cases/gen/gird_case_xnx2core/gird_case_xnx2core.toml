@@ -4,4 +4,4 @@ mode = "flat"
 placement = 200000000
 contacts = 2000000000
 margin = 2000000000
-general = 20000000
+general = 5000000

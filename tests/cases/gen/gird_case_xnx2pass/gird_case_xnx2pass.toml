@@ -2,6 +2,6 @@ mode = "flat"
 
 [rlimit]
 placement = 50000000
-contacts = 50000000
-margin = 50000000
-general = 20000000
+contacts = 400000000
+margin = 400000000
+general = 5000000
