@@ -30,7 +30,7 @@ measure() {
     local name=$1
     echo "gen_levers: measuring $name"
     rm -f "$work/$name.json"
-    python3 scripts/gen_effort.py --girdgen "$work/$name/build/girdgen" --model objectives --jobs 3 \
+    python3 scripts/gen_effort.py --girdgen "$work/$name/build/girdgen" --model style --jobs 3 \
         --json "$work/$name.json" "${cells[@]}" || fail "$name: the measurement failed"
 }
 

@@ -22,9 +22,9 @@ def test_lever_patch_applies_to_gen(patch):
     assert "fuzz" not in result.stdout, result.stdout
 
 
-def test_levers_are_measured_on_the_objectives_model():
+def test_levers_are_measured_on_the_style_model():
     script = (ROOT / "scripts/gen_levers.sh").read_text()
-    assert "--model objectives" in script and "--model new" not in script
+    assert "--model style" in script and "--model objectives" not in script and "--model new" not in script
 
 
 def test_a_patch_that_does_not_apply_stops_the_run(tmp_path):
