@@ -231,7 +231,7 @@ static int hand_sites(const std::string &file, const std::string &table) {
 
 TEST_CASE("the width model alone meets the hand counts") {
     CHECK(least_width(source_dir() + "/cells/gird_inv_2", "gird_inv_2") == hand_sites("tests/cases/inv2_width.toml", ""));
-    for (const char *cell : {"gird_case_nand2", "gird_case_oai21"})
+    for (const char *cell : {"gird_case_nand2", "gird_case_oai21", "gird_case_muxcore"})
         CHECK(least_width(source_dir() + "/tests/cases/gen/" + cell, cell) ==
               hand_sites("tests/cases/gen/hand_widths.toml", cell));
 }
