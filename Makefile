@@ -23,7 +23,7 @@ $(error PDK_ROOT is not set: export PDK_ROOT as the folder that holds sky130A)
 endif
 endif
 
-.PHONY: all deps girdgen gen views extract sampler test promote signoff contacts margins contacts-kit clean FORCE
+.PHONY: all deps girdgen gen views extract sampler test promote signoff contacts margins contacts-kit inv2-kit clean FORCE
 
 all: gen views extract sampler
 
@@ -112,6 +112,10 @@ contacts margins:
 contacts-kit: | build/deps.stamp
 	$(VENV_PYTHON) scripts/contacts_kit.py --girdcheck $(GIRDCHECK) --template template/gird.toml \
 	  --mag build/mag --out reports/contacts-kit.md
+
+# gird_inv_2 as extracted against the kit's inv_2 schematic, tt, 5 fF on Y
+inv2-kit: extract
+	python3 bench/inv2_kit/run.py --out build/inv2_kit
 
 promote: all
 	mkdir -p mag lef

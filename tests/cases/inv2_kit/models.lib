@@ -1,0 +1,1 @@
+* stands in for the model library; the replayed ngspice never reads it

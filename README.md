@@ -15,6 +15,7 @@ writes Magic `.mag`.
 | `make contacts` | the contact report of `build/mag/*.mag` (`build/check/contacts.json`); fails on one cut where two fit |
 | `make margins` | the margin figures of `build/mag/*.mag` (`build/check/margins.json`) |
 | `make contacts-kit` | writes `reports/contacts-kit.md`, the contact report of eight kit cells beside ours |
+| `make inv2-kit` | runs the extracted `gird_inv_2` and the kit's `sky130_fd_sc_hd__inv_2` schematic through one testbench at tt with 5 fF on Y, prints the table and writes `build/inv2_kit/inv2_kit.json` |
 | `make promote` | copies the built `.mag` and LEF views under `build/` to the committed `mag/` and `lef/`, and the sampler's tap report to `reports/sampler.md` |
 | `make signoff` | runs `signoff run signoff/gird.toml` on the built views |
 | `.ci/run` | the CI job: installs what it uses, runs `make`, `make test` and `signoff run` whole, prints the pending list and each stage's time |
