@@ -56,7 +56,7 @@ Findings
      - The dropped-contact fault (``tests/faults/drop_mcon.tcl``) finds the VGND label of the built
        ``gird_tap_1``, deletes one of the two mcons under it and remakes that cell's GDS alone. signoff's
        faults check runs it on every signoff run and the contact report catches it. The feedback
-       faults come with xnx2 (step 4) and the CIN and X1 swap with the cmp42 vector bench (step 6).
+       faults come with xnx2 (step 6) and the CIN and X1 swap with the cmp42 vector bench (step 8).
    * - DR5
      - The first routed block leaves one-site gaps whose n-wells break the well spacing, and ORFS needs
        Liberty, a buffer and a tie cell, which arrive much later.
@@ -79,7 +79,7 @@ Findings
        every library cell and on two generated cases, all flat. The dropped-contact fault
        (``dropped_contact`` in ``signoff/gird.toml``) deletes a top-level rail mcon of
        ``gird_tap_1`` and is caught by the contact report on every signoff run. The same test for
-       cmp42, and the fault on a module pin, come with composed mode (step 5).
+       cmp42, and the fault on a module pin, come with composed mode (step 7).
    * - DR7
      - Characterising every cell in CI takes hours. cmp42 has 16 side states per input and 80 transients
        per grid point, about 78 minutes per corner on one core.
@@ -96,12 +96,12 @@ Findings
      - Module interiors are constants, and only junction and inter-module terms enter objectives 1 and 2.
        The width bound starts from the sum of the module widths. Solver effort is benchmarked before the
        first composed cell.
-     - ``reports/gen-effort.md`` (``scripts/gen_effort.py --model objectives``) records the rlimit
-       given and used by each stage (placement, contacts, margin), the wall time on one thread and the
-       peak memory for the library cells and the 4, 6, 10 and 16-transistor cases, and holds every
-       proven cell to twice its measured effort. The 10 and 16-transistor cases are not proven and stand
-       on ``signoff/pending`` (``brief:gen:solving``). The four-module composition comes with composed
-       mode (step 5, ``brief:bench:solver_effort``).
+     - ``reports/gen-effort.md`` (``scripts/gen_effort.py --model style``) records the rlimit
+       given and used by each stage (placement, contacts, margin, general probes), the wall time on one
+       thread and the peak memory for the library cells and the 4, 6, 10 and 16-transistor cases, and
+       holds every proven cell to twice its measured effort. The 10 and 16-transistor cases are not
+       proven and stand on ``signoff/pending`` (``brief:gen:xnx2core_200m``, ``brief:gen:xor2s_1g``). The four-module composition comes with composed
+       mode (step 7, ``brief:bench:solver_effort``).
    * - DR9
      - With two contacts side by side as the only double class, devices of 0.36 to 0.42 need a gate
        pitch near 0.86 and cmp42 grows to about three times the kit's area. mcons on adjacent tracks put
@@ -154,7 +154,7 @@ issues (DR12), and a measurement of girdgen on static cells (DR13) added these f
        inside the cell. The bare mux is kept only as an inner module. Until these cells exist the rule
        stands in the reason of their pending row, and it goes into each cell's notes when it is drawn.
      - Not built yet. The case stands on the pending list as ``brief:review:mux_output_buffers``
-       (steps 4 and 5), with the bench of four chained mux2 cells in step 4.
+       (steps 6 and 7), with the bench of four chained mux2 cells in step 6.
    * - DR13
      - Six-transistor static cells with mixed widths used 200 million rlimit without a width proof, and
        a row full of devices of unequal widths had no placement at all.
@@ -166,8 +166,9 @@ issues (DR12), and a measurement of girdgen on static cells (DR13) added these f
        proves them. The effort of every case of 4 to 16 transistors, with the objectives and beside the
        earlier models, is in ``reports/gen-effort.md`` (``scripts/gen_effort.py``). The mixed-width
        AOI21 and OAI21 cases are drawn and proven, and the Catch2 tests hold the width model alone to
-       the hand widths of NAND2, OAI21 and ``gird_inv_2``. The 10 and 16-transistor figures are not
-       reached and stay on the pending row ``brief:gen:solving``.
+       the hand widths of NAND2, OAI21, the mux core and ``gird_inv_2``. The 10 and 16-transistor
+       figures are not reached and stay on the pending rows ``brief:gen:xnx2core_200m`` and
+       ``brief:gen:xor2s_1g`` (DR18).
    * - DR14
      - girdgen sets a port's direction from whether it touches diffusion, so the inputs of xnx2, mux2
        and cmp42 become outputs in LEF and every net into them has two drivers in a block.
@@ -186,7 +187,7 @@ issues (DR12), and a measurement of girdgen on static cells (DR13) added these f
      - The dropped-contact fault's build (``tests/faults/drop_mcon.sh``) edits the built ``.mag`` and
        reruns ``views.tcl``, and ``tests/test_fault_dropped_contact.py`` first finds one mcon fewer in
        the faulted GDS than in the clean one (GDS layer 67/44) and then LVS still clean. The swap fault
-       comes with the cmp42 vector bench (step 6, ``brief:fault:cmp42_cin_x1_swap_*``).
+       comes with the cmp42 vector bench (step 8, ``brief:fault:cmp42_cin_x1_swap_*``).
    * - DR16
      - Binning the xnx2 pass nodes by the level they reach lets a node stuck at the wrong rail count as
        a clean low, and a DC point of the node without feedback settles above the level of a finite
@@ -194,7 +195,7 @@ issues (DR12), and a measurement of girdgen on static cells (DR13) added these f
      - high
      - Nodes are binned by the value they should hold. The A = B = 1 level is a figure of its own,
        compared with a transient of one pass nfet charging the extracted node.
-     - Not built yet. The swing bench and its hand check come with xnx2 in step 4 (pending row
+     - Not built yet. The swing bench and its hand check come with xnx2 in step 6 (pending row
        ``brief:bench:xnx2_swing``).
    * - DR17
      - A compressor of 50 to 60 transistors needs 41 to 47 sites, beyond the 40-site cell limit, and
@@ -204,4 +205,88 @@ issues (DR12), and a measurement of girdgen on static cells (DR13) added these f
        met1 tracks free, and a four-module composition is benchmarked before the first composed cell.
      - ``template/gird.toml`` sets the 62-site limit, and ``tests/test_girdgen.py`` draws a tap of 62
        sites and refuses one of 63, and refuses a flat cell of 55 columns, whose bound is 63 sites. The composition benchmark is not built yet and comes with composed
-       mode (step 5).
+       mode (step 7).
+
+Third round
+===========
+
+A probe of the flat model on the landed generator and a reading of the changed plan added these
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR18
+     - A hand placement of the xnx2 core at 18 sites, held fixed, routed without objectives only after
+       1.6 billion rlimit, and the six-transistor pass-device modules stayed undecided at 9 sites
+       within 300 million. Routing was the cost, so no release cell could be proven.
+     - high
+     - The routing repair (step 4). girdgen routes in the gate-matrix style, with a probe of the
+       general model at every width that the style refutes, and doubles an mcon side by side or
+       stacked in one gap column.
+     - The two committed placements of the xnx2 core (``tests/cases/gen/gird_case_xnx2core/``) route
+       in the style within 5 and 7.2 million (``reports/gen-effort.md``, Fixed placements), and the
+       Catch2 case "a fixed placement is routed where it stands" holds the hand placement. The whole
+       searches are in ``reports/gen-effort.md``. The modules are proven at 11 and 10 sites but above
+       the 50 million of the figure, and the xnx2 core and the 16-transistor XOR2 are not proven, on
+       the pending rows ``brief:gen:modules_50m``, ``brief:gen:xnx2core_200m`` and
+       ``brief:gen:xor2s_1g``.
+   * - DR19
+     - The contact report asks only whether a second cut fits in the overlap as drawn, so a pad drawn
+       tight around one cut always passes.
+     - high
+     - The overlap is grown into free space on li1, met1 and poly pads before the second cut is sought.
+     - Not built yet. The free-space test comes with the contact forms (step 5, pending row
+       ``brief:gen:free_space_test``).
+   * - DR20
+     - Grown into free space, the one-site rails of ``gird_fill_1`` hold a second mcon, so the report
+       would fail a cell whose rails are one connection along the row.
+     - high
+     - Rails, their li1 and their mcons are template shapes that are never grown, and a rail is one
+       connection along the row.
+     - The report grows nothing yet, and ``tests/test_contacts.py`` and ``tests/test_objectives.py``
+       hold the fill and tap rows as drawn. The rule comes with the free-space test (step 5).
+   * - DR21
+     - Growing diffusion widens a device or finds a second contact beside a poly end cap that girdgen
+       cannot draw, so xnx2's 0.42 um feedback strips would fail the report.
+     - high
+     - Diffusion never grows. The second-contact forms are defined once, in the template, and girdgen
+       and the report count exactly those. Two diffusion contacts side by side get step 5.
+     - Not built yet (step 5, pending rows ``brief:gen:contact_forms_table`` and
+       ``brief:gen:side_by_side``). ``tests/test_objectives.py`` holds girdgen's counts equal to the
+       report's on every library cell and on the NAND2, OAI21 and AOI21 cases as the forms stand now.
+   * - DR22
+     - The trunk-and-branch style as first written had no branch from a gate pad and no doubled mcon
+       at a trunk, so objective 1 would have been given up, not only width.
+     - high
+     - A pad jogs on a pad track into a gap column beside it, or joins an li1 trunk on that track. A
+       riser meets its trunk and its strips through mcons that either pair form doubles. The general
+       model is asked at a width before the style refutes it.
+     - ``gen/src/flat_style.cpp``. ``build/gen/CELL.json`` names the model that decided each width,
+       and the Catch2 case "gird_inv_2 solves to its proven width" holds the general model's refusal
+       of 4 sites. ``reports/gen-effort.md`` (Style and general) sets the widths of both models side by
+       side on every case of up to 6 transistors.
+   * - DR23
+     - "A fixed placement routes within 20 million" named no placement, width, objectives or pins, and a
+       cheap routed answer says nothing of the unsat proofs that cost the budget.
+     - high
+     - The placements are committed cases with their width and settings. The figures that count are
+       the whole width searches with both objectives and pins, with twice the effort as headroom for
+       every library cell and the library's sum within the 8-minute generation stage on two cores.
+     - ``tests/cases/gen/gird_case_xnx2core/placement_hand18.toml`` and ``placement_found16.toml``,
+       ``reports/gen-effort.md`` and ``scripts/ci-budget.sh`` (``reports/ci-budget.md``).
+   * - DR24
+     - Inserting the routing repair left every step number of ``signoff/pending`` one too low (two, with
+       the contact forms), gave its new items no pending row and left two diffusion contacts side by
+       side without a step.
+     - medium
+     - Steps 4 and 5 are the routing repair and the contact forms. The pending rows are renumbered and
+       the items of both steps get rows until they are met.
+     - ``signoff/pending`` and the step numbers of this table, read against the order of work
+       (*GIRD architecture*, Order of work) at this landing.

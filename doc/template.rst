@@ -345,10 +345,13 @@ kinds are drawn as follows.
        the pad on tracks 7 and 8 join the pad, and the steps beside it are at least 0.255, so the pad
        faces no gap node on tracks 6 and 9. girdgen chooses the form for each pad.
    * - li1 to met1
-     - two mcons on one track in neighbouring gap columns, joined on li1 across the gate column
-       between them and on met1, at least 0.49 - 0.17 = 0.32 apart (ct.2 0.19)
-     - the li1 and met1 of the track between them. mcons on neighbouring tracks of one column are
-       still never drawn.
+     - side by side: two mcons on one track in neighbouring gap columns, joined on li1 across the
+       gate column between them and on met1, at least 0.49 - 0.17 = 0.32 apart (ct.2 0.19).
+       Stacked: two mcons in one gap column two tracks apart, joined on li1 and met1 through the
+       track between them, 0.68 - 0.17 = 0.51 apart
+     - side by side, the li1 and met1 of the track between them. Stacked, no width, and the li1 and
+       met1 of the three tracks in that column. mcons on neighbouring tracks of one column are still
+       never drawn.
 
 The poly pad with two contacts keeps 0.47 from the diffusion of either row (licon.14 0.19, licon.9
 0.235) and 0.24 from the pad of a neighbouring gate at the gate pitch of 0.51 (poly.2).

@@ -66,11 +66,28 @@ gate (poly.7 plus the margin), which widens that gate pitch to 0.535 um. A row m
 empty, which breaks its diffusion, and a column empty in both rows may stand between two others,
 where it carries wires only. The distance between neighbouring columns is taken from a fixed
 set of values that the template's rules give (0.245 to 0.37 um), so the whole problem is
-pseudo-Boolean and z3 solves it in its SAT core (logic `QF_FD`).
+pseudo-Boolean and z3 solves it in its SAT core (logic `QF_FD`). The left-right mirror is broken by
+holding the first device in the left half, and parallel fingers on the same nets stand in a fixed order.
 
-Each net reaches every terminal by a path of its own from a root terminal (Boolean commodity flow,
-one flow a terminal), and a rail is the root of a supply. The left-right mirror is broken by holding
-the first device in the left half, and parallel fingers on the same nets stand in a fixed order.
+Routing follows the gate-matrix style of the field (`gen/src/flat_style.cpp`). Each signal net runs
+along one horizontal trunk, on one track and one layer, over the columns between its outermost
+risers. Each gap column that holds the net's diffusion, or a jog from one of its gate pads, carries
+one vertical riser on li1 or on met1, which spans the net's terminals in that column and the trunk's
+track. A met1 riser reaches each contact strip and each jog through an mcon, and an mcon joins riser
+and trunk where their layers differ. A gate pad joins its net by a jog on a pad track into a gap column
+beside it, or directly where an li1 trunk runs along that pad track. A supply's diffusion drops on li1
+to its own rail in its own gap column. Every net is therefore connected by construction, and the
+problem carries no flows.
+
+The style is complete only within itself, so the width that girdgen proves is the least in the style.
+At each width that the style refutes, girdgen first puts the same question to the general model, in
+which each net reaches every terminal by a path of its own over the whole grid (Boolean commodity flow,
+one flow a terminal, with a rail as the root of a supply). That probe has an rlimit of its own for each
+call. A probe that finds a layout draws it, one that answers unsat refutes the width outright, and one
+that runs out leaves the width refuted in the style. `build/gen/CELL.json` names the model that decided
+each width (`widths`) and the model that drew the layout (`routing`). `girdgen --routing general` runs
+the general model alone, which sets the widths of both models side by side in the effort report.
+
 Each port gets a pin, which is a horizontal li1 run on a met1 track that takes in its own pad or
 contact strip. The run is two steps long, or one step of at least 0.30 um, so it always holds a pin
 column, and the port label is placed on that column. No mcon of the cell stands within the cut
@@ -83,7 +100,9 @@ girdgen optimises three objectives in order, and each is proven before the next 
 2. no li1 or met1 spacing between two nets stands at the kit minimum (stage `margin`),
 3. the least width in sites.
 
-*GIRD template* (Second contacts, Relaxed margin) gives the geometry. The bound of each objective
+*GIRD template* (Second contacts, Relaxed margin) gives the geometry. An mcon is doubled by a second
+one on the same track in the next gap column (side by side) or two tracks away in the same gap column
+(stacked), joined on li1 and met1, and the stacked pair costs no width. The bound of each objective
 comes from the netlist (every connection doubled, no spacing at the minimum), and each objective is an
 assumption of the z3 problem at that bound, so a layout that meets it proves it without an unsat answer.
 Width is searched upward. The first bound is the width of the larger row with every column at its least
@@ -94,28 +113,39 @@ least, because every narrower width was refuted under objective 1 or under both.
 that width girdgen then takes one whose devices fill no more columns than the larger row needs and that
 draws no mcon of its own, where such a layout exists. This is a preference among equals, not an
 objective. Its calls count against the margin stage's rlimit, and when that runs out the layout of the
-proof is kept. The routing problem answers unsat only where a placement fits and routing does not. z3's
-model is checked against every constraint before it is drawn, and the drawn wires are those joined to
-the net's pads, strips and rails, without dead ends.
+proof is kept. z3's model is checked against every constraint before it is drawn, and the drawn wires
+are those joined to the net's pads, strips and rails, without dead ends.
 
-`CELL.toml` sets the rlimit of each stage (`[rlimit] placement`, `contacts` and `margin`). The width
-has no budget of its own, since the unsat answers of the other stages prove it. An rlimit reached is
-exit 3, bad input is exit 2 with the file and line, and a cell wider than 62 sites (the tap pitch
-less the tap) is exit 3. A cell whose objective bound no layout within 62 sites reaches is exit 3 too,
-because girdgen does not search below the bound. `build/gen/CELL.json` records the effort of each stage
-and of every solver call, and the contact and spacing counts of the drawn layout. A route is not made as
-short as it could be.
+`CELL.toml` sets the rlimit of each stage (`[rlimit] placement`, `contacts` and `margin`) and the
+rlimit of each single probe of the general model (`general`). The width has no budget of its own, since
+the unsat answers of the other stages prove it. An rlimit reached is exit 3, bad input is exit 2 with
+the file and line, and a cell wider than 62 sites (the tap pitch less the tap) is exit 3. A cell whose
+objective bound no layout within 62 sites reaches is exit 3 too, because girdgen does not search below
+the bound. `build/gen/CELL.json` records the effort of each stage and of every solver call, and the
+contact and spacing counts of the drawn layout. A route is not made as short as it could be.
+
+A settings file may hold a placement fixed, so that routing alone is solved. Its `[fixed]` table gives
+the width in sites and, for each device, its gate column (from 0 at the left) and whether it is
+flipped, and its rlimits are `route`, `contacts` and `margin`. girdgen then asks that width three
+times, on models of their own, without objectives (stage `route`), with objective 1 and with objectives
+1 and 2, stops at the first refutation and draws the layout with the most objectives. `--settings FILE`
+reads such a file in place of the cell's own. `tests/cases/gen/gird_case_xnx2core/` holds two:
+`placement_hand18.toml`, a hand placement at 18 sites with every gate column between empty columns,
+and `placement_found16.toml`, a placement at 16 sites taken from a layout that girdgen drew in the
+style and then held fixed.
 
 `scripts/gen_effort.py` measures the generator on the cases in `tests/cases/gen/` and the library
-cells, and writes `reports/gen-effort.md`. The current generator (`--model objectives`,
-`reports/gen-effort-objectives.json`) is judged there: each stage's rlimit given and used, the wall
-time on one thread and the peak memory, and every proven cell must keep twice its effort as headroom.
-Beside it stand the record of the scaling repair, which solved the width alone (commit 9a1b6d7,
-`reports/gen-effort-new.json`), and of the first flat model (commit b7a5e4c, built in a work tree
-outside the repository, with the old settings format, `reports/gen-effort-foundation.json`). The
-objectives cost effort. `gird_case_aoi21` needed 7.7 million rlimit for the width alone and needs 247
-million with them, for 8 sites instead of 6. The 10 and 16-transistor cases are not proven within 2000
-million (see the pending list).
+cells, and writes `reports/gen-effort.md`, where every proven cell must keep twice its effort as
+headroom in each budgeted stage. The probes are shown there but not judged, since their rlimit caps
+each call. The style took `gird_case_aoi21` from 8 sites and 247 million rlimit (the objectives model
+of the previous landing) to 6 sites and 3.5 million, and `gird_case_nand2` from 5 sites to 4. The two
+committed placements of the xnx2 core route within 5 and 7.2 million in the style, where the general
+model answers neither within 300 million. The six-transistor pass-device modules are proven at 11
+sites (the xnx2 pass network, 278 million) and 10 sites (the mux core, 169 million), more than the 50
+million of the plan's figure, and the 10 and 16-transistor cases are not proven within 2000 million
+(13 and 14 sites undecided). These figures are from the runs that `reports/gen-effort.md` names, and
+the pending list holds each figure not met. Trials of this step that did not pay are set out in
+`reports/gen-trials.md`.
 
 `scripts/gen_levers.sh` builds girdgen once for each patch in `bench/levers/`, each of which removes
 one lever, and the report sets their effort beside the unpatched build, on the current model. The

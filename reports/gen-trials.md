@@ -1,0 +1,53 @@
+# Generator trials of the routing repair
+
+These trials were measured while the routing style was built and were not kept. Each ran a scratch
+build of girdgen's library at commit d94f55d (one z3 thread, fixed seeds, the case's settings unless a
+figure says otherwise) through a small driver outside the repository that asks one or more widths of
+one case. The driver and the scratch variants were not kept, so the figures below are the record of
+those runs and cannot be repeated from the tree. rlimit counts are z3's for the whole context.
+
+## Search variants on the six-transistor modules
+
+| trial | case | with the trial | as landed |
+|---|---|---|---|
+| a swap of two ports of one direction that leaves the netlist as it is (A and B) gives every layout a twin, and the twin whose first moved device stands further right is cut | `gird_case_xnx2pass` | 11 sites, contacts 175 M, margin 122 M | 11 sites, contacts 139 M, margin 139 M |
+| one model with the columns of the widest width and each width an assumption, so learned clauses carry from width to width | `gird_case_xnx2pass` | 228 M over widths 7 to 11 | 278 M |
+| the same | `gird_case_muxcore` | 262 M over widths 6 to 10 | 169 M |
+| objectives 1 and 2 asked together from the first width, without the contacts stage | `gird_case_muxcore`, 9 sites | unsat in 129 M | unsat in 50 M, after the contacts stage found a layout there |
+| the same | `gird_case_xnx2pass`, 10 sites | unsat in 249 M | unsat in 117 M, after the contacts stage |
+| every placement of the width listed in turn, each routed with its placement as assumptions, and the unsat core added back as a cut | `gird_case_muxcore`, 8 sites | 2,124 placements, 41.6 M, cores of about 13 literals | unsat in 22 M |
+
+The width's placements alone number 3,012 for `gird_case_muxcore` at 8 sites, 15,076 at 9 sites, and
+6,460 and 48,460 for `gird_case_xnx2pass` at 9 and 10 sites, so the joint problem refutes a width in a
+few thousand rlimit a placement, and the cost grows about five times with each site.
+
+## Restrictions of the style
+
+These ran in the driver that keeps one model across widths (the second row of the table above), so
+their effort is set beside that driver's own figures, 263 M for `gird_case_muxcore` and 228 M for
+`gird_case_xnx2pass`.
+
+| restriction | `gird_case_muxcore` | `gird_case_xnx2pass` |
+|---|---|---|
+| li1 trunks only on tracks 6 to 9 | 11 sites (10 as landed) | 11 sites, as landed |
+| risers on li1 only | no layout up to 12 sites | no layout up to 13 sites |
+| no pad joined directly along an li1 trunk | 10 sites, 310 M | 11 sites, 223 M |
+
+## z3 settings on the xnx2 core
+
+`gird_case_xnx2core` at 11 sites with objective 1 is refuted in 79.9 M as landed. With
+`sat.phase=always_false` it took 72.6 M, with `sat.restart=geometric` 68.6 M, with `sat.restart=luby`
+79.6 M, and with the totalizer or sorting encodings of pseudo-Boolean constraints it was undecided at
+300 M. None changes the order of the effort.
+
+## Compact pass pair
+
+The xnx2 pass pairs share their outputs in the least placement (B, XP1, NX, XP2, A in the p row and B,
+XN1, NXN, XN2, A in the n row, with the A and B gates aligned). Held fixed at gate columns 0 and 1, 1
+and 2, 2 and 3, or 3 and 4 of `gird_case_xnx2core`, with the other devices free, the style refutes it
+at 12 to 14 sites in 1.9 M to 11.5 M, with or without objectives, and the general model refutes it
+without objectives at 12 and 14 sites in 5.0 M and 5.5 M. A and B must cross there: each pad stands
+between two gap columns that hold strips of other nets in both rows, whose strip ends keep li1 of
+other nets off tracks 6 and 9, and met1 reaches a pad only through an mcon in a gap column. The pass
+pairs therefore stand apart in every layout, which is what widens the xnx2 cases. An mcon and met1 in
+the gate column over the pad is the plan's lever for that exit, and it is not drawn yet.
