@@ -51,3 +51,12 @@ between two gap columns that hold strips of other nets in both rows, whose strip
 other nets off tracks 6 and 9, and met1 reaches a pad only through an mcon in a gap column. The pass
 pairs therefore stand apart in every layout, which is what widens the xnx2 cases. An mcon and met1 in
 the gate column over the pad is the plan's lever for that exit, and it is not drawn yet.
+
+## Output diffusion of gird_inv_2
+
+Both models refute objective 1 at 5 sites for the placement in which the fingers of both rows share Y
+(3.2 M and 3.4 M, held fixed). The landed layout shares Y between the n fingers and VPWR between the p
+fingers. A preference among the layouts of the least width for fingers that share each output's
+diffusion, the p row first, drew the other form, with Y shared between the p fingers and VGND between
+the n fingers. Through `make inv2-kit` it moved tpLH from 51.7 to 51.8 ps, tpHL from 38.6 to 38.4 ps and
+the energy per cycle from 29.65 to 29.50 fJ, so it was not kept.
