@@ -124,13 +124,19 @@ TEST_CASE("port labels stand on pin columns and tracks") {
     CHECK(ports == 2);
 }
 
-TEST_CASE("no two mcons stand on vertically adjacent tracks", "[dr9]") {
-    auto r = inverter(40000000);
-    auto t = project_template();
+// the centres of the mcons between the rails
+static std::set<std::pair<long, long>> inner_mcons(gird::CellResult &r, const gird::Template &t) {
     std::set<std::pair<long, long>> cuts;
     for (const auto &c : r.layout.layers["viali"])
         if (c.y1 > 100 && c.y2 < t.height - 100)
             cuts.insert({(c.x1 + c.x2) / 2, (c.y1 + c.y2) / 2});
+    return cuts;
+}
+
+TEST_CASE("no two mcons stand on vertically adjacent tracks", "[dr9]") {
+    auto r = inverter(40000000);
+    auto t = project_template();
+    auto cuts = inner_mcons(r, t);
     for (const auto &[x, y] : cuts)
         CHECK(cuts.count({x, y + t.track_pitch}) == 0);
 }
@@ -267,10 +273,7 @@ TEST_CASE("a second z3 solver finds no layout of gird_inv_2 in 4 sites with ever
 TEST_CASE("gird_inv_2 doubles an mcon by stacking it two tracks above another in one gap column") {
     auto r = inverter(40000000);
     auto t = project_template();
-    std::set<std::pair<long, long>> cuts;
-    for (const auto &c : r.layout.layers["viali"])
-        if (c.y1 > 100 && c.y2 < t.height - 100)
-            cuts.insert({(c.x1 + c.x2) / 2, (c.y1 + c.y2) / 2});
+    auto cuts = inner_mcons(r, t);
     int stacked = 0;
     for (const auto &[x, y] : cuts)
         stacked += cuts.count({x, y + 2 * t.track_pitch});
