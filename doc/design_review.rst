@@ -231,7 +231,8 @@ findings.
        general model at every width that the style refutes, and doubles an mcon side by side or
        stacked in one gap column.
      - The two committed placements of the xnx2 core (``tests/cases/gen/gird_case_xnx2core/``) route
-       in the style within 5 and 7.2 million (``reports/gen-effort.md``, Fixed placements), and the
+       in the style within 5 and 7.2 million, against 1,063 and 1,739 million in the general model
+       (``reports/gen-effort.md``, Fixed placements), and the
        Catch2 case "a fixed placement is routed where it stands" holds the hand placement. The whole
        searches are in ``reports/gen-effort.md``. The modules are proven at 11 and 10 sites but above
        the 50 million of the figure, and the xnx2 core and the 16-transistor XOR2 are not proven, on

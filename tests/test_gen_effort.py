@@ -2,6 +2,7 @@ import importlib.util
 import json
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts/gen_effort.py"
 CASES = ROOT / "tests/cases/gen_effort"
 NAND2 = ROOT / "tests/cases/gen/gird_case_nand2"
+XNX2CORE = ROOT / "tests/cases/gen/gird_case_xnx2core"
+FOUND16 = XNX2CORE / "placement_found16.toml"
 
 spec = importlib.util.spec_from_file_location("gen_effort", SCRIPT)
 gen_effort = importlib.util.module_from_spec(spec)
@@ -23,22 +26,73 @@ TIME_OUTPUT = """\
 \tExit status: 0
 """
 
-# a fake girdgen that saves the settings it was given and then acts out BEHAVIOUR
+# a fake girdgen that saves its arguments and the settings it was given, then acts out BEHAVIOUR
 FAKE = """\
 import json, sys, time
 from pathlib import Path
-args = dict(zip(sys.argv[1::2], sys.argv[2::2]))
+flags = {"--verbose"}
+words, args = sys.argv[1:], {}
+while words:
+    word = words.pop(0)
+    args[word] = True if word in flags else words.pop(0)
 cell = args["--cell"]
-settings = Path(args["--cells"]) / cell / (cell + ".toml")
-Path(sys.argv[0]).with_name("settings.toml").write_text(settings.read_text())
+settings = Path(args.get("--settings") or Path(args["--cells"]) / cell / (cell + ".toml"))
+here = Path(sys.argv[0]).parent
+here.joinpath("settings.toml").write_text(settings.read_text())
+here.joinpath("args.json").write_text(json.dumps(args))
+def write(report):
+    Path(args["--report"]).mkdir(parents=True)
+    Path(args["--report"], cell + ".json").write_text(json.dumps(report))
 BEHAVIOUR
 """
 
 REPORT = """\
-report = {"cell": cell, "transistors": 4, "sites": 4, "stages": [
-    {"name": "width", "rlimit": 50000000, "rlimit_used": 5000000, "result": "optimal", "value": 4}]}
-Path(args["--report"]).mkdir(parents=True)
-Path(args["--report"], cell + ".json").write_text(json.dumps(report))
+write({"cell": cell, "transistors": 4, "sites": 4, "stages": [
+    {"name": "width", "rlimit": 50000000, "rlimit_used": 5000000, "result": "optimal", "value": 4}]})
+"""
+
+OBJECTIVES_REPORT = """\
+write({"cell": cell, "transistors": 4, "sites": 5, "stages": [
+    {"name": "placement", "rlimit": 50000000, "rlimit_used": 3503, "result": "optimal", "value": 4},
+    {"name": "contacts", "rlimit": 50000000, "rlimit_used": 5017097, "result": "optimal", "value": 10},
+    {"name": "margin", "rlimit": 50000000, "rlimit_used": 85411, "result": "optimal", "value": 0},
+    {"name": "width", "rlimit": 0, "rlimit_used": WIDTH_USED, "result": "optimal", "value": 5}]})
+"""
+
+STYLE_REPORT = """\
+write({"cell": cell, "mode": "flat", "routing": ROUTING, "fixed_placement": False, "transistors": 4, "sites": 5,
+       "stages": [
+    {"name": "placement", "rlimit": 50000000, "rlimit_used": 3503, "result": "optimal", "value": 4},
+    {"name": "contacts", "rlimit": 50000000, "rlimit_used": 5017097, "result": "optimal", "value": 10},
+    {"name": "margin", "rlimit": 50000000, "rlimit_used": 85411, "result": "optimal", "value": 0},
+    {"name": "general", "rlimit": 20000000, "rlimit_used": 2275678, "result": "probe", "value": 0},
+    {"name": "width", "rlimit": 0, "rlimit_used": 0, "result": "optimal", "value": 5}],
+    "checks": [{"stage": "general", "sites": 4, "model": "general", "answer": "unsat", "rlimit_used": 2275678,
+                "seconds": 0.5}],
+    "widths": [{"sites": 4, "outcome": "refuted", "decided_by": "general"},
+               {"sites": 5, "outcome": "layout", "decided_by": "style"}]})
+"""
+
+FIXED_REPORT = """\
+write({"cell": cell, "mode": "flat", "routing": "style", "fixed_placement": True, "transistors": 10, "sites": 16,
+       "stages": [
+    {"name": "route", "rlimit": 40000000, "rlimit_used": 7113850, "result": "routed", "value": 0},
+    {"name": "contacts", "rlimit": 40000000, "rlimit_used": 7117350, "result": "refuted", "value": 0}],
+    "checks": [{"stage": "route", "sites": 16, "model": "style", "answer": "sat", "rlimit_used": 7113850,
+                "seconds": 1.176},
+               {"stage": "contacts", "sites": 16, "model": "style", "answer": "unsat", "rlimit_used": 7117350,
+                "seconds": 1.123}],
+    "widths": [{"sites": 16, "outcome": "layout", "decided_by": "style"}]})
+"""
+
+# the --verbose lines of a style run that runs out of contacts rlimit at 7 sites
+UNPROVEN_LOG = """\
+for line in ["placement 5 sites, style: unsat (rlimit 900)", "placement 6 sites, style: sat (rlimit 1200)",
+             "contacts 6 sites, style: unsat (rlimit 3000000)", "general 6 sites, general: unknown (rlimit 5000000)",
+             "contacts 7 sites, style: unknown (rlimit 47000000)"]:
+    sys.stderr.write("girdgen: " + line + "\\n")
+sys.stderr.write("girdgen: " + cell + ": stage contacts: rlimit 50000000 reached asking 7 sites (z3: canceled)\\n")
+sys.exit(3)
 """
 
 
@@ -50,41 +104,17 @@ def fake_girdgen(tmp_path, behaviour):
     return path
 
 
-def measure(tmp_path, girdgen, *options, model="foundation"):
+def measure(tmp_path, girdgen, *options, model="foundation", cell=NAND2):
     out = tmp_path / "run.json"
     result = subprocess.run([sys.executable, SCRIPT, "--girdgen", girdgen, "--model", model, "--json", out,
-                             "--work", tmp_path / "work", *options, NAND2],
+                             "--work", tmp_path / "work", *options, cell],
                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
     run = json.loads(out.read_text()) if out.exists() else None
     return result, run
 
 
-OBJECTIVES_REPORT = """\
-report = {"cell": cell, "transistors": 4, "sites": 5, "stages": [
-    {"name": "placement", "rlimit": 50000000, "rlimit_used": 3503, "result": "optimal", "value": 4},
-    {"name": "contacts", "rlimit": 50000000, "rlimit_used": 5017097, "result": "optimal", "value": 10},
-    {"name": "margin", "rlimit": 50000000, "rlimit_used": 85411, "result": "optimal", "value": 0},
-    {"name": "width", "rlimit": 0, "rlimit_used": WIDTH_USED, "result": "optimal", "value": 5}]}
-Path(args["--report"]).mkdir(parents=True)
-Path(args["--report"], cell + ".json").write_text(json.dumps(report))
-"""
-
-
-def compare(tmp_path, foundation, new, *options):
-    out = tmp_path / "gen-effort.md"
-    result = subprocess.run([sys.executable, SCRIPT, "--markdown", out, "--foundation", foundation, "--new", new,
-                             *options], capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    return result, out.read_text() if out.exists() else None
-
-
-def row_of(text, cell, heading):
-    section = text[text.index(heading):]
-    return next(line for line in section.splitlines() if line.startswith(f"| {cell} |"))
-
-
-def curve_row(text, cell):
-    section = text[text.index("## Effort against"):]
-    return next(line for line in section.splitlines() if f"| {cell} |" in line)
+def given_args(girdgen):
+    return json.loads((girdgen.parent / "args.json").read_text())
 
 
 # /usr/bin/time output
@@ -105,17 +135,14 @@ def test_time_output_without_a_figure_fails(line):
         gen_effort.parse_time(text)
 
 
-# settings for the foundation model
+# settings for each model
 
-def test_foundation_settings_keep_the_width_rlimit():
-    settings = {"mode": "flat", "spare_columns": 1, "rlimit": {"placement": 7, "width": 9}}
-    old, rlimit = gen_effort.settings_for("foundation", settings, NAND2, None)
-    assert old == {"mode": "flat", "rlimit": {"width": 9}}
-    assert rlimit == {"width": 9}
+CURRENT = {"mode": "flat", "kit_cell": "sky130_fd_sc_hd__inv_2",
+           "rlimit": {"placement": 7, "contacts": 8, "margin": 9, "general": 6}}
 
 
 def test_foundation_settings_take_the_width_from_contacts():
-    settings = {"mode": "flat", "rlimit": {"placement": 7, "contacts": 8, "margin": 9}}
+    settings = {"mode": "flat", "spare_columns": 1, "rlimit": {"placement": 7, "contacts": 8, "margin": 9}}
     assert gen_effort.settings_for("foundation", settings, NAND2, None) == (
         {"mode": "flat", "rlimit": {"width": 8}}, {"width": 8})
 
@@ -130,22 +157,9 @@ def test_foundation_settings_refuse_an_unknown_key():
         gen_effort.settings_for("foundation", {"mode": "flat", "corner": "tt", "rlimit": {"width": 9}}, NAND2, None)
 
 
-# settings for the new and objectives models
-
-CURRENT = {"mode": "flat", "kit_cell": "sky130_fd_sc_hd__inv_2",
-           "rlimit": {"placement": 7, "contacts": 8, "margin": 9}}
-
-
 def test_new_settings_take_the_width_from_contacts():
     settings, rlimit = gen_effort.settings_for("new", CURRENT, NAND2, None)
-    assert settings == {"mode": "flat", "kit_cell": "sky130_fd_sc_hd__inv_2",
-                        "rlimit": {"placement": 7, "width": 8}}
-    assert list(rlimit) == ["placement", "width"]
-
-
-def test_new_settings_of_an_old_file_pass_unchanged():
-    old = {"mode": "flat", "rlimit": {"placement": 7, "width": 9}}
-    assert gen_effort.settings_for("new", old, NAND2, None) == (old, {"placement": 7, "width": 9})
+    assert settings["rlimit"] == rlimit == {"placement": 7, "width": 8}
 
 
 def test_new_settings_refuse_a_flat_cell_without_contacts():
@@ -153,13 +167,31 @@ def test_new_settings_refuse_a_flat_cell_without_contacts():
         gen_effort.settings_for("new", {"mode": "flat", "rlimit": {"placement": 7, "margin": 9}}, NAND2, None)
 
 
-def test_objectives_settings_pass_unchanged():
-    assert gen_effort.settings_for("objectives", CURRENT, NAND2, None) == (CURRENT, CURRENT["rlimit"])
+def test_objectives_settings_drop_the_probe():
+    settings, rlimit = gen_effort.settings_for("objectives", CURRENT, NAND2, None)
+    assert rlimit == {"placement": 7, "contacts": 8, "margin": 9} and settings["kit_cell"] == CURRENT["kit_cell"]
 
 
-def test_objectives_settings_take_the_override_on_every_stage():
-    rlimit = gen_effort.settings_for("objectives", CURRENT, NAND2, 5)[1]
-    assert rlimit == {"placement": 5, "contacts": 5, "margin": 5}
+@pytest.mark.parametrize("model", ["style", "general"])
+def test_current_settings_pass_unchanged(model):
+    assert gen_effort.settings_for(model, CURRENT, NAND2, None) == (CURRENT, CURRENT["rlimit"])
+
+
+def test_override_goes_on_every_stage():
+    assert gen_effort.settings_for("style", CURRENT, NAND2, 5)[1] == {"placement": 5, "contacts": 5, "margin": 5,
+                                                                      "general": 5}
+
+
+def test_fixed_placement_is_refused_by_an_earlier_model():
+    with pytest.raises(gen_effort.EffortError, match="no fixed placement"):
+        gen_effort.settings_for("objectives", tomllib.loads(FOUND16.read_text()), FOUND16, None)
+
+
+def test_rewritten_fixed_placement_reads_back():
+    settings = tomllib.loads(FOUND16.read_text())
+    changed = gen_effort.settings_for("general", settings, FOUND16, 300000000)[0]
+    assert tomllib.loads(gen_effort.toml_text(changed)) == changed
+    assert changed["fixed"] == settings["fixed"]
 
 
 # runs with a fake girdgen
@@ -174,31 +206,102 @@ def test_proven_run_is_recorded(tmp_path):
     assert record["used"] == {"width": 5000000}
     assert record["wall_s"] is not None and record["peak_mb"] > 0
     assert (girdgen.parent / "settings.toml").read_text() == 'mode = "flat"\n\n[rlimit]\nwidth = 200000000\n'
+    assert "--verbose" not in given_args(girdgen)
 
 
-def test_objectives_run_passes_the_settings_file_as_it_is(tmp_path):
-    girdgen = fake_girdgen(tmp_path, OBJECTIVES_REPORT.replace("WIDTH_USED", "0"))
-    result, run = measure(tmp_path, girdgen, model="objectives")
+def test_written_run_names_no_machine_folder(tmp_path):
+    girdgen = fake_girdgen(tmp_path, STYLE_REPORT.replace("ROUTING", '"style"'))
+    result, run = measure(tmp_path, girdgen, "--timeout", "600", model="style")
     assert result.returncode == 0, result.stderr
+    text = (tmp_path / "run.json").read_text()
+    assert str(tmp_path) not in text and str(ROOT) not in text
+    assert run["command"] == ("python3 scripts/gen_effort.py --girdgen GIRDGEN --model style --timeout 600 "
+                              "--json run.json tests/cases/gen/gird_case_nand2")
+    assert run["girdgen"] == "outside the repository" and run["girdgen_build"] == "a build outside the repository"
+    assert run["template"] == "template/gird.toml"
+    assert run["cells"][0]["settings"] == "tests/cases/gen/gird_case_nand2/gird_case_nand2.toml"
+
+
+def test_style_run_keeps_routing_widths_and_checks(tmp_path):
+    girdgen = fake_girdgen(tmp_path, STYLE_REPORT.replace("ROUTING", '"style"'))
+    result, run = measure(tmp_path, girdgen, model="style")
+    assert result.returncode == 0, result.stderr
+    assert given_args(girdgen)["--verbose"] and "--routing" not in given_args(girdgen)
     assert (girdgen.parent / "settings.toml").read_text() == (NAND2 / "gird_case_nand2.toml").read_text()
     record = run["cells"][0]
-    assert record["proven"] and record["sites"] == 5
-    assert record["rlimit"]["width"] == 0 and record["used"]["width"] == 0
-    assert gen_effort.headroom(record) == pytest.approx(50000000 / 5017097)
+    assert record["proven"] and record["routing"] == "style" and not record["fixed_placement"]
+    assert record["used"]["general"] == 2275678 and record["results"]["general"] == "probe"
+    assert record["widths"][0] == {"sites": 4, "outcome": "refuted", "decided_by": "general"}
+    assert record["checks"][0]["seconds"] == 0.5
 
 
-def test_new_run_gets_the_width_from_contacts(tmp_path):
-    girdgen = fake_girdgen(tmp_path, REPORT)
-    result, run = measure(tmp_path, girdgen, model="new")
-    assert (girdgen.parent / "settings.toml").read_text() == \
-        'mode = "flat"\n\n[rlimit]\nplacement = 50000000\nwidth = 50000000\n'
+def test_general_run_asks_no_probe(tmp_path):
+    girdgen = fake_girdgen(tmp_path, STYLE_REPORT.replace("ROUTING", '"general"'))
+    result, run = measure(tmp_path, girdgen, model="general")
+    assert result.returncode == 0, result.stderr
+    assert given_args(girdgen)["--routing"] == "general"
+    assert run["cells"][0]["routing"] == "general"
+
+
+def test_general_run_drawn_in_the_style_fails(tmp_path):
+    result, run = measure(tmp_path, fake_girdgen(tmp_path, STYLE_REPORT.replace("ROUTING", '"style"')),
+                          model="general")
+    assert result.returncode == 1
+    assert "drew the layout in the style model" in run["cells"][0]["outcome"]
+
+
+def test_fixed_placement_run(tmp_path):
+    girdgen = fake_girdgen(tmp_path, FIXED_REPORT)
+    result, run = measure(tmp_path, girdgen, model="style", cell=f"{XNX2CORE}:{FOUND16}")
+    assert result.returncode == 0, result.stderr
+    assert Path(given_args(girdgen)["--settings"]).name == FOUND16.name
+    assert (girdgen.parent / "settings.toml").read_text() == FOUND16.read_text()
+    assert run["command"].endswith(" tests/cases/gen/gird_case_xnx2core:"
+                                   "tests/cases/gen/gird_case_xnx2core/placement_found16.toml")
+    record = run["cells"][0]
+    assert record["settings"] == "tests/cases/gen/gird_case_xnx2core/placement_found16.toml"
+    assert record["fixed_placement"] and record["rlimit"] == {"route": 40000000, "contacts": 40000000,
+                                                              "margin": 40000000}
+    assert record["results"] == {"route": "routed", "contacts": "refuted"}
+    assert record["outcome"] == "contacts refuted" and not record["proven"]
+    assert [check["seconds"] for check in record["checks"]] == [1.176, 1.123]
+
+
+def test_missing_settings_file_fails(tmp_path):
+    result, run = measure(tmp_path, fake_girdgen(tmp_path, FIXED_REPORT), model="style",
+                          cell=f"{XNX2CORE}:{XNX2CORE}/placement_none.toml")
+    assert result.returncode == 2 and run is None
+    assert "no settings file" in result.stderr
+
+
+def test_unproven_style_run_is_read_from_the_log(tmp_path):
+    result, run = measure(tmp_path, fake_girdgen(tmp_path, UNPROVEN_LOG), model="style")
+    assert result.returncode == 0, result.stderr
+    record = run["cells"][0]
+    assert record["outcome"] == "not proven within 50000000 at 7 sites" and not record["proven"]
+    assert record["used"] == {"placement": 2100, "contacts": 50000000, "margin": 0, "general": 5000000}
+    assert record["widths"] == [{"sites": 5, "outcome": "no placement", "decided_by": "placement"},
+                                {"sites": 6, "outcome": "refuted", "decided_by": "style"}]
+    assert record["message"].endswith("rlimit 50000000 reached asking 7 sites (z3: canceled)")
+
+
+def test_fixed_route_undecided_is_read_from_the_log(tmp_path):
+    log = ("sys.stderr.write('girdgen: route 18 sites, general: unknown (rlimit 300000000)\\n'); "
+           "sys.stderr.write('girdgen: ' + cell + ': stage route: rlimit 300000000 reached asking 18 sites\\n'); "
+           "sys.exit(3)")
+    result, run = measure(tmp_path, fake_girdgen(tmp_path, log), "--rlimit", "300000000", model="general",
+                          cell=f"{XNX2CORE}:{FOUND16}")
+    assert result.returncode == 0, result.stderr
+    record = run["cells"][0]
+    assert record["outcome"] == "route undecided within 300000000"
+    assert record["results"] == {"route": "undecided"} and record["used"]["route"] == 300000000
+    assert record["sites"] == 16
 
 
 def test_width_stage_that_used_rlimit_fails_the_run(tmp_path):
     girdgen = fake_girdgen(tmp_path, OBJECTIVES_REPORT.replace("WIDTH_USED", "12"))
     result, run = measure(tmp_path, girdgen, model="objectives")
     assert result.returncode == 1
-    assert run["cells"][0]["outcome"].startswith("error:")
     assert "stage width rlimit 0 but 12 used" in run["cells"][0]["outcome"]
 
 
@@ -221,30 +324,12 @@ def test_relative_work_folder(tmp_path):
     assert json.loads((tmp_path / "run.json").read_text())["cells"][0]["proven"]
 
 
-def test_rlimit_reached_is_not_proven_within(tmp_path):
-    girdgen = fake_girdgen(tmp_path, "sys.stderr.write('girdgen: ' + cell + ': stage width: rlimit 50000000 "
-                                     "reached before the optimum was proven\\n'); sys.exit(3)")
-    result, run = measure(tmp_path, girdgen)
-    assert result.returncode == 0, result.stderr
-    record = run["cells"][0]
-    assert record["outcome"] == "not proven within 50000000"
-    assert record["used"] == {"width": "not proven within 50000000"}
-    assert not record["proven"] and record["sites"] is None
-
-
-def test_no_layout_is_an_answer(tmp_path):
-    girdgen = fake_girdgen(tmp_path, "sys.stderr.write('girdgen: ' + cell + ': stage width: no layout fits "
-                                     "in 40 sites\\n'); sys.exit(3)")
-    result, run = measure(tmp_path, girdgen)
-    assert result.returncode == 0, result.stderr
-    assert run["cells"][0]["outcome"] == "no layout fits in 40 sites"
-
-
 @pytest.mark.parametrize("behaviour, outcome", [
     ("import os, signal; os.kill(os.getpid(), signal.SIGSEGV)", "killed by signal 11"),
     ("sys.exit(1)", "exit 1"),
     ("sys.exit(0)", "error"),
-])
+    ("Path(args['--report']).mkdir(parents=True); Path(args['--report'], cell + '.json').write_text('{')", "error"),
+], ids=["signal", "exit 1", "no report", "garbled report"])
 def test_crash_fails_the_run(tmp_path, behaviour, outcome):
     result, run = measure(tmp_path, fake_girdgen(tmp_path, behaviour))
     assert result.returncode == 1
@@ -258,38 +343,160 @@ def test_safety_timeout_fails_the_run(tmp_path):
     assert run["cells"][0]["outcome"] == "stopped by the safety timeout after 1 s"
 
 
-# comparison
+# headroom over the judged stages
 
-def test_headroom_below_two_is_marked(tmp_path):
-    result, text = compare(tmp_path, CASES / "foundation.json", CASES / "new_tight.json")
-    assert result.returncode == 1
-    assert "gird_case_aoi21" in result.stderr
-    row = next(line for line in text.splitlines() if line.startswith("| gird_case_aoi21 |"))
-    assert row.endswith("| **1.7, below 2** |")
-    assert "| gird_case_nand2 |" in text and "below 2" not in next(
-        line for line in text.splitlines() if line.startswith("| gird_case_nand2 |"))
+def stages_record(rlimit, used):
+    return {"cell": "gird_case_nand2", "model": "style", "transistors": 4, "rlimit": rlimit, "used": used,
+            "outcome": "optimal", "proven": True}
 
 
-def test_enough_headroom_passes(tmp_path):
-    result, text = compare(tmp_path, CASES / "foundation.json", CASES / "new_roomy.json")
+@pytest.mark.parametrize("order", [("placement", "contacts", "margin", "general", "width"),
+                                   ("width", "general", "margin", "contacts", "placement")])
+def test_headroom_is_the_least_over_the_judged_stages(order):
+    given = {"placement": 50, "contacts": 50, "margin": 40, "general": 10, "width": 0}
+    used = {"placement": 5, "contacts": 10, "margin": 20, "general": 30, "width": 0}
+    record = stages_record({stage: given[stage] for stage in order}, {stage: used[stage] for stage in order})
+    assert gen_effort.headroom(record) == 2.0
+    assert gen_effort.total_used(record) == "35"
+
+
+def test_widths_of_a_log_take_the_last_call_of_each_width():
+    checks = [{"stage": "contacts", "sites": 6, "model": "style", "answer": "unsat"},
+              {"stage": "general", "sites": 6, "model": "general", "answer": "unsat"},
+              {"stage": "contacts", "sites": 7, "model": "style", "answer": "unknown"}]
+    assert gen_effort.logged_widths(checks) == [{"sites": 6, "outcome": "refuted", "decided_by": "general"}]
+
+
+def test_refuted_widths_of_one_model_join_in_a_range():
+    widths = [{"sites": sites, "outcome": outcome, "decided_by": model} for sites, outcome, model in [
+        (5, "no placement", "placement"), (6, "refuted", "general"), (7, "refuted", "style"),
+        (8, "refuted", "style"), (9, "refuted", "style"), (10, "layout", "style")]]
+    assert gen_effort.refuted_text({"widths": widths}) == "5 placement; 6 general; 7 to 9 style"
+
+
+# the report
+
+def variant(tmp_path, name, change):
+    run = json.loads((CASES / name).read_text())
+    change(run)
+    path = tmp_path / f"variant-{name}"
+    path.write_text(json.dumps(run))
+    return path
+
+
+def report(tmp_path, style=CASES / "style.json", general=CASES / "general.json", fixed=CASES / "fixed.json",
+           history=("foundation=foundation.json", "new=new_roomy.json", "objectives=objectives.json"), extra=()):
+    out = tmp_path / "gen-effort.md"
+    options = [word for item in history for word in ("--history", item.replace("=", f"={CASES}/", 1))]
+    result = subprocess.run([sys.executable, SCRIPT, "--markdown", out, "--style", style, "--general", general,
+                             "--fixed", fixed, *options, *extra],
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    return result, out.read_text() if out.exists() else None
+
+
+def row_of(text, cell, heading):
+    section = text[text.index(heading):]
+    return next(line for line in section.splitlines() if line.startswith(f"| {cell} |") or f"| {cell} |" in line)
+
+
+def test_report_of_the_style_run(tmp_path):
+    result, text = report(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert text.startswith("<!-- generated by scripts/gen_effort.py")
-    assert "not proven within 200000000" in text
-    assert "`python3 scripts/gen_effort.py --girdgen foundation/girdgen" in text
+    assert text.startswith("<!-- generated by scripts/gen_effort.py from tests/cases/gen_effort/style.json")
+    assert [line for line in text.splitlines() if line.startswith("## ")] == [
+        "## Cells", "## Style and general", "## Fixed placements", "## Effort against transistor count", "## Runs"]
+    assert row_of(text, "gird_case_aoi21", "## Cells") == (
+        "| gird_case_aoi21 | 6 | optimal | 7 | 0.01 M of 50 M | 20 M of 50 M | 1 M of 50 M | 4 M "
+        "| 5 placement; 6 general | 12 | 130 | 2.50 |")
+    assert "Every cell is proven in the style and keeps the least headroom." in text
+    assert row_of(text, "gird_case_nand2", "## Style and general") == \
+        "| gird_case_nand2 | 4 | 5 | 5,106,011 | 1.8 | 4 | 10,003,503 | 6.5 |"
+    assert row_of(text, "gird_case_aoi21", "## Style and general").endswith("| not run |  |  |")
+    assert row_of(text, "gird_case_nand2", "## Effort against") == \
+        "| 4 | gird_case_nand2 | 9,745,138 | 6,000,000 | 5,106,011 | 5,106,011 |"
+    assert "In the style run it is a copy of build/girdgen/girdgen" in text
 
 
-def test_unproven_new_cell_fails(tmp_path):
-    result, text = compare(tmp_path, CASES / "foundation.json", CASES / "new_unproven.json")
+def test_probe_stage_is_never_judged(tmp_path):
+    result, text = report(tmp_path)
+    # nand2's probes used 30 M against a cap of 20 M a call
+    assert row_of(text, "gird_case_nand2", "## Cells").endswith("| 30 M | 4 style | 1.8 | 75 | 9.96 |")
+
+
+@pytest.mark.parametrize("used, status, headroom", [
+    (25100000, 1, "**1.99, below 2**"), (24800000, 0, "2.01")])
+def test_headroom_either_side_of_two(tmp_path, used, status, headroom):
+    def change(run):
+        run["cells"][0]["used"]["contacts"] = used
+    result, text = report(tmp_path, style=variant(tmp_path, "style.json", change))
+    assert result.returncode == status
+    assert row_of(text, "gird_case_aoi21", "## Cells").endswith(f"| {headroom} |")
+    assert ("Cells that fail the effort check: gird_case_aoi21." in text) == bool(status)
+
+
+def test_unproven_style_cell_fails(tmp_path):
+    def change(run):
+        run["cells"][0].update(outcome="not proven within 50000000 at 7 sites", proven=False, exit_status=3,
+                               sites=None, used={"placement": 10046, "contacts": 50000000, "margin": 0,
+                                                 "general": 4000000, "width": 0})
+    result, text = report(tmp_path, style=variant(tmp_path, "style.json", change))
     assert result.returncode == 1
-    row = next(line for line in text.splitlines() if line.startswith("| gird_case_aoi21 |"))
-    assert row.endswith("| not proven |")
+    assert "the style run fails the effort check for gird_case_aoi21" in result.stderr
+    row = row_of(text, "gird_case_aoi21", "## Cells")
+    assert "| 50 M of 50 M |" in row and row.endswith("| not proven |")
+    assert row_of(text, "gird_case_aoi21", "## Effort against").endswith("| not proven within 50000000 at 7 sites |")
 
 
-@pytest.mark.parametrize("new", ["missing.json", "garbled.json", "foundation.json"])
-def test_bad_input_fails(tmp_path, new):
-    result, text = compare(tmp_path, CASES / "foundation.json", CASES / new)
+def test_fixed_placement_rows(tmp_path):
+    result, text = report(tmp_path)
+    assert row_of(text, "`tests/cases/gen/gird_case_xnx2core/placement_found16.toml`", "## Fixed") == (
+        "| `tests/cases/gen/gird_case_xnx2core/placement_found16.toml` | general | 16 | 300 M "
+        "| routed, 7.11 M, 1.2 s | refuted, 9 M, 2.5 s |  |")
+    assert row_of(text, "`tests/cases/gen/gird_case_xnx2core/placement_hand18.toml`", "## Fixed").endswith(
+        "| general | 18 | 300 M | undecided, 300 M |  |  |")
+    assert "The fixed general run gives every stage 300 M with --rlimit" in text
+
+
+def drop_checks(run):
+    del run["cells"][0]["checks"]
+
+
+def wrong_model(run):
+    run["model"] = "objectives"
+
+
+def width_search(run):
+    run["cells"][0]["fixed_placement"] = False
+
+
+@pytest.mark.parametrize("option, name, change", [
+    ("style", "missing.json", None),
+    ("style", "garbled.json", None),
+    ("general", "style.json", None),
+    ("style", "style.json", drop_checks),
+    ("style", "style.json", wrong_model),
+    ("fixed", "fixed.json", width_search),
+    ("fixed", "style.json", None),
+    ("history", "objectives=new_roomy.json", None),
+    ("history", "corner=objectives.json", None),
+], ids=["missing", "garbled", "style as general", "no checks", "wrong model", "search as fixed",
+        "search among fixed", "history of another model", "unknown history"])
+def test_bad_report_input_fails(tmp_path, option, name, change):
+    if option == "history":
+        result, text = report(tmp_path, history=("foundation=foundation.json", name))
+    else:
+        path = variant(tmp_path, name, change) if change else CASES / name
+        result, text = report(tmp_path, **{option: path})
     assert result.returncode == 2
+    assert result.stderr.startswith("gen_effort: ")
     assert text is None
+
+
+def test_report_needs_every_run(tmp_path):
+    out = tmp_path / "out.md"
+    result = subprocess.run([sys.executable, SCRIPT, "--markdown", out, "--style", CASES / "style.json"],
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert result.returncode == 2 and not out.exists()
 
 
 # levers
@@ -328,26 +535,32 @@ def test_unproven_lever_shows_its_rlimit(tmp_path):
     assert "| not proven within 50000000 |" in row and row.endswith("| at least 1.67 |")
 
 
-def test_levers_join_the_effort_report(tmp_path):
-    out = tmp_path / "gen-effort.md"
-    result = subprocess.run([sys.executable, SCRIPT, "--markdown", out, "--foundation", CASES / "foundation.json",
-                             "--new", CASES / "new_roomy.json", "--lever", f"baseline={CASES / 'new_roomy.json'}",
-                             "--lever", f"mirror={CASES / 'new_tight.json'}"],
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+def test_levers_on_the_style_model_leave_out_the_probes(tmp_path):
+    def slower(run):
+        run["cells"][1]["used"].update(contacts=10034194, general=1)
+    result, text = levers(tmp_path, ("baseline", CASES / "style.json"),
+                          ("mirror", variant(tmp_path, "style.json", slower)))
     assert result.returncode == 0, result.stderr
-    text = out.read_text()
+    assert "measured on the style model" in text
+    assert lever_row(text, "mirror", "gird_case_nand2").endswith("| 1.98 |")
+    assert "| style, mirror removed |" in text
+
+
+def test_levers_join_the_effort_report(tmp_path):
+    result, text = report(tmp_path, extra=("--lever", f"baseline={CASES / 'style.json'}",
+                                           "--lever", f"mirror={CASES / 'style.json'}"))
+    assert result.returncode == 0, result.stderr
     assert text.index("## Levers") < text.index("## Runs")
-    assert "| new, mirror removed |" in text
 
 
 @pytest.mark.parametrize("runs", [
     [("baseline", CASES / "new_roomy.json"), ("mirror", CASES / "missing.json")],
-    [("baseline", CASES / "new_roomy.json"), ("mirror", CASES / "garbled.json")],
     [("baseline", CASES / "garbled.json"), ("mirror", CASES / "new_roomy.json")],
     [("mirror", CASES / "new_tight.json"), ("fingers", CASES / "new_roomy.json")],
     [("baseline", CASES / "new_roomy.json")],
     [("baseline", CASES / "new_roomy.json"), ("mirror", CASES / "foundation.json")],
-], ids=["missing", "garbled", "garbled baseline", "no baseline", "no lever", "other model"])
+    [("baseline", CASES / "style.json"), ("mirror", CASES / "new_roomy.json")],
+], ids=["missing", "garbled baseline", "no baseline", "no lever", "other model", "two models"])
 def test_bad_lever_input_fails(tmp_path, runs):
     result, text = levers(tmp_path, *runs)
     assert result.returncode == 2
@@ -355,158 +568,11 @@ def test_bad_lever_input_fails(tmp_path, runs):
 
 
 def test_lever_crash_fails_the_report(tmp_path):
-    run = json.loads((CASES / "new_roomy.json").read_text())
-    run["cells"][0].update(outcome="killed by signal 11", proven=False, exit_status=None, sites=None)
-    crashed = tmp_path / "crashed.json"
-    crashed.write_text(json.dumps(run))
-    result, text = levers(tmp_path, ("baseline", CASES / "new_roomy.json"), ("mirror", crashed))
+    def crashed(run):
+        run["cells"][0].update(outcome="killed by signal 11", proven=False, exit_status=None, sites=None)
+    result, text = levers(tmp_path, ("baseline", CASES / "new_roomy.json"),
+                          ("mirror", variant(tmp_path, "new_roomy.json", crashed)))
     assert result.returncode == 1
     assert "mirror" in result.stderr
     assert lever_row(text, "mirror", "gird_case_nand2").endswith(
         "| killed by signal 11 |  | 1.5 | 6,000,000 | 4 | 1.5 | not comparable |")
-
-
-def test_rlimit_reached_names_the_width_asked(tmp_path):
-    girdgen = fake_girdgen(tmp_path, "sys.stderr.write('girdgen: ' + cell + ': stage width: rlimit 200000000 "
-                                     "reached asking 11 sites (z3: sat.canceled)\\n'); sys.exit(3)")
-    result, run = measure(tmp_path, girdgen)
-    assert result.returncode == 0, result.stderr
-    record = run["cells"][0]
-    assert record["outcome"] == "not proven within 200000000 at 11 sites"
-    assert not record["proven"]
-
-
-# headroom over the stages with an rlimit of their own
-
-def stages_record(rlimit, used):
-    return {"cell": "gird_case_nand2", "model": "objectives", "transistors": 4, "rlimit": rlimit, "used": used,
-            "outcome": "optimal", "proven": True}
-
-
-@pytest.mark.parametrize("order", [("placement", "contacts", "margin", "width"),
-                                   ("width", "margin", "contacts", "placement")])
-def test_headroom_is_the_least_over_the_budgeted_stages(order):
-    given = {"placement": 50, "contacts": 50, "margin": 40, "width": 0}
-    used = {"placement": 5, "contacts": 10, "margin": 20, "width": 0}
-    record = stages_record({stage: given[stage] for stage in order}, {stage: used[stage] for stage in order})
-    assert gen_effort.headroom(record) == 2.0
-    assert gen_effort.effort_text(record).count(" of ") == 3
-
-
-def test_headroom_of_a_cell_without_a_solver_stage_is_none():
-    assert gen_effort.headroom(stages_record({}, {})) is None
-
-
-def write_run(tmp_path, cells, model="objectives"):
-    path = tmp_path / f"{model}.json"
-    path.write_text(json.dumps({"generator": "scripts/gen_effort.py", "model": model, "command": "python3 x",
-                                "cells": cells}))
-    return path
-
-
-def test_loader_takes_the_width_stage_at_zero(tmp_path):
-    record = stages_record({"placement": 50, "width": 0}, {"placement": 5, "width": 0})
-    run = gen_effort.load_run(write_run(tmp_path, [record]), ("objectives",))
-    assert run["cells"][0]["rlimit"]["width"] == 0
-
-
-@pytest.mark.parametrize("rlimit, used", [
-    ({"placement": 50, "width": 0}, {"placement": 5, "width": 3}),
-    ({"placement": 50, "width": -1}, {"placement": 5, "width": 0}),
-    ({"width": 0}, {"width": 0}),
-], ids=["zero used", "negative", "no budget at all"])
-def test_loader_refuses_a_garbled_stage(tmp_path, rlimit, used):
-    with pytest.raises(gen_effort.EffortError):
-        gen_effort.load_run(write_run(tmp_path, [stages_record(rlimit, used)]), ("objectives",))
-
-
-# comparison judged on the objectives model
-
-def objectives_variant(tmp_path, change):
-    run = json.loads((CASES / "objectives.json").read_text())
-    change(run["cells"])
-    path = tmp_path / "objectives-variant.json"
-    path.write_text(json.dumps(run))
-    return path
-
-
-def test_proven_objectives_pass_and_judge_the_report(tmp_path):
-    result, text = compare(tmp_path, CASES / "foundation.json", CASES / "new_tight.json",
-                           "--objectives", CASES / "objectives.json")
-    assert result.returncode == 0, result.stderr
-    assert "Every cell is proven by the objectives model and keeps the least headroom." in text
-    assert row_of(text, "gird_case_nand2", "## Objective stages") == (
-        "| gird_case_nand2 | 4 | optimal | 5 | 4 | 0 M of 50 M | 5.02 M of 50 M | 0.09 M of 50 M "
-        "| 1.8 | 75 | 10.0 |")
-    assert row_of(text, "gird_case_aoi21", "## Objective stages").endswith("| 2.0 |")
-    assert row_of(text, "gird_fill_1", "## Objective stages").endswith("| no solver stage |")
-    # the new model's own headroom of 1.7 is the record and no longer judged
-    assert "below 2**" not in text
-    assert curve_row(text, "gird_case_nand2") == "| 4 | gird_case_nand2 | 9,745,138 | 6,000,000 | 5,106,011 |"
-    assert "| objectives | `python3 scripts/gen_effort.py --girdgen build/girdgen/girdgen --model objectives" in text
-
-
-def test_objectives_below_the_headroom_fail(tmp_path):
-    def tight(cells):
-        cells[1]["used"]["margin"] = 26000000
-    result, text = compare(tmp_path, CASES / "foundation.json", CASES / "new_roomy.json",
-                           "--objectives", objectives_variant(tmp_path, tight))
-    assert result.returncode == 1
-    assert "the objectives model fails the effort check for gird_case_aoi21" in result.stderr
-    assert row_of(text, "gird_case_aoi21", "## Objective stages").endswith("| **1.9, below 2** |")
-    assert "Cells that fail the effort check of the objectives model: gird_case_aoi21." in text
-
-
-def test_unproven_objectives_fail(tmp_path):
-    def unproven(cells):
-        cells[1].update(outcome="not proven within 50000000 at 7 sites", proven=False, exit_status=3, sites=None,
-                        rlimit={"placement": 50000000, "contacts": 50000000, "margin": 50000000},
-                        used={"placement": 10046, "contacts": 30000000,
-                              "margin": "not proven within 50000000 at 7 sites"})
-    result, text = compare(tmp_path, CASES / "foundation.json", CASES / "new_roomy.json",
-                           "--objectives", objectives_variant(tmp_path, unproven))
-    assert result.returncode == 1
-    row = row_of(text, "gird_case_aoi21", "## Objective stages")
-    assert "| 30 M of 50 M | not proven within 50000000 at 7 sites |" in row and row.endswith("| not proven |")
-
-
-def test_cell_missing_from_the_objectives_run_fails(tmp_path):
-    def missing(cells):
-        del cells[1]
-    result, text = compare(tmp_path, CASES / "foundation.json", CASES / "new_roomy.json",
-                           "--objectives", objectives_variant(tmp_path, missing))
-    assert result.returncode == 1
-    assert row_of(text, "gird_case_aoi21", "## Objective stages") == \
-        "| gird_case_aoi21 | 6 | not run |  | 5 |  |  |  |  |  | not run |"
-    assert curve_row(text, "gird_case_aoi21").endswith("| not run |")
-
-
-@pytest.mark.parametrize("objectives", ["missing.json", "garbled.json", "new_roomy.json"])
-def test_bad_objectives_input_fails(tmp_path, objectives):
-    result, text = compare(tmp_path, CASES / "foundation.json", CASES / "new_roomy.json",
-                           "--objectives", CASES / objectives)
-    assert result.returncode == 2
-    assert text is None
-
-
-def test_objectives_need_the_earlier_runs(tmp_path):
-    result = subprocess.run([sys.executable, SCRIPT, "--markdown", tmp_path / "out.md", "--objectives",
-                             CASES / "objectives.json"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    assert result.returncode == 2
-    assert not (tmp_path / "out.md").exists()
-
-
-def test_levers_on_the_objectives_model(tmp_path):
-    def slower(cells):
-        cells[0]["used"]["contacts"] *= 2
-    result, text = levers(tmp_path, ("baseline", CASES / "objectives.json"),
-                          ("mirror", objectives_variant(tmp_path, slower)))
-    assert result.returncode == 0, result.stderr
-    assert "measured on the objectives model" in text
-    assert lever_row(text, "mirror", "gird_case_nand2").endswith("| 1.98 |")
-
-
-def test_levers_of_two_models_fail(tmp_path):
-    result, text = levers(tmp_path, ("baseline", CASES / "objectives.json"), ("mirror", CASES / "new_roomy.json"))
-    assert result.returncode == 2
-    assert text is None

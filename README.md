@@ -140,7 +140,9 @@ headroom in each budgeted stage. The probes are shown there but not judged, sinc
 each call. The style took `gird_case_aoi21` from 8 sites and 247 million rlimit (the objectives model
 of the previous landing) to 6 sites and 3.5 million, and `gird_case_nand2` from 5 sites to 4. The two
 committed placements of the xnx2 core route within 5 and 7.2 million in the style, where the general
-model answers neither within 300 million. The six-transistor pass-device modules are proven at 11
+model routes them without objectives only after 1,063 and 1,739 million and leaves objective 1
+undecided at 2,000 million. On the static cases of 4 and 6 transistors both models reach the same
+widths, the style with 1.4 to 8.5 times less rlimit. The six-transistor pass-device modules are proven at 11
 sites (the xnx2 pass network, 278 million) and 10 sites (the mux core, 169 million), more than the 50
 million of the plan's figure, and the 10 and 16-transistor cases are not proven within 2000 million
 (13 and 14 sites undecided). These figures are from the runs that `reports/gen-effort.md` names, and
@@ -148,11 +150,13 @@ the pending list holds each figure not met. Trials of this step that did not pay
 `reports/gen-trials.md`.
 
 `scripts/gen_levers.sh` builds girdgen once for each patch in `bench/levers/`, each of which removes
-one lever, and the report sets their effort beside the unpatched build, on the current model. The
-placement stage was also run against its removal with `--verbose` on `gird_case_xnx2core` in the
-scaling repair, whose first widths have no placement (`build/levers/NAME/build/girdgen --template
-template/gird.toml --cell gird_case_xnx2core --cells tests/cases/gen --verbose`, with the case's own
-rlimit).
+one lever, and measures the style model with and without it on the 4 and 6-transistor static cases and
+`gird_inv_2`. The columns per width (1.12 to 1.75 times) and the mirror (up to 1.93 times on
+`gird_case_aoi21`) pay on every one of those cells, the finger order pays on `gird_inv_2` alone, and
+the placement stage changes nothing there, because none of them has a width without a placement. The
+placement stage pays where the first widths have no placement, as in `gird_case_xnx2core` in the
+scaling repair (`build/levers/NAME/build/girdgen --template template/gird.toml --cell gird_case_xnx2core
+--cells tests/cases/gen --verbose`, with the case's own rlimit):
 
 | widths refuted | with the placement stage (rlimit) | without it (rlimit) |
 |---|---|---|
@@ -160,18 +164,13 @@ rlimit).
 | 8 sites | 42,742 | 5,800,730 |
 | 9 sites | 61,887 | 12,497,149 |
 
-The placement stage therefore pays wherever the first widths have no placement, which no 4 or
-6-transistor case has. With the objectives, the mirror pays on `gird_case_aoi21` and its mixed
-variant, which its removal leaves unproven, and costs 3 to 27 % on three small cells. The columns per
-width pay on three cells and cost on three, and the finger order pays on `gird_inv_2` alone (see the
-report). The row of the SAT core compares the rlimit counts of two different z3 solvers, which count in
-different units. Without the SAT core, `gird_case_aoi21` is not proven within its 400 million, and the
-wall times of the other cells run from 73 % shorter to 74 % longer, so the SAT core stays. A
-decomposition that hands each placement to the routing problem as assumptions and adds the unsat core
-back as a cut (`bench/trials/decompose.patch`, against the scaling repair and measured with
-`scripts/gen_effort.py` as above) used 2.09, 7.56, 8.95, 10.87, 7.83 and 2.15 million rlimit on
-`gird_case_nand2`, `gird_case_aoi21`, `gird_case_oai21`, the two mixed cases and `gird_inv_2`, against
-2.12, 7.67, 7.75, 7.58, 7.27 and 1.06 million without it, so it was dropped.
+Without the SAT core the same cells count 13 to 57 % fewer rlimit units in z3's default solver, which
+counts in units of its own, and take from 23 % less to 5.8 times more wall time (`gird_inv_2`), so the
+SAT core stays. A decomposition that hands each placement to the routing problem as assumptions and
+adds the unsat core back as a cut (`bench/trials/decompose.patch`, against the scaling repair and
+measured with `scripts/gen_effort.py` as above) used 2.09, 7.56, 8.95, 10.87, 7.83 and 2.15 million
+rlimit on `gird_case_nand2`, `gird_case_aoi21`, `gird_case_oai21`, the two mixed cases and
+`gird_inv_2`, against 2.12, 7.67, 7.75, 7.58, 7.27 and 1.06 million without it, so it was dropped.
 
 ## Own checks
 
