@@ -201,11 +201,17 @@ TEST_CASE("unequal neighbours share diffusion with a notch") {
     CHECK(notches > 0);
 }
 
+// a cell's schematic with the directions of its Verilog model
+static gird::Subckt cell_netlist(const std::string &folder, const std::string &cell, const gird::Template &t) {
+    auto sub = gird::read_subckt(folder + "/" + cell + ".spice", cell, t);
+    gird::read_directions(folder + "/" + cell + ".v", sub);
+    return sub;
+}
+
 // the least width of the placement and routing model alone, asked without the objectives
 static int least_width(const std::string &folder, const std::string &cell) {
     auto t = project_template();
-    auto sub = gird::read_subckt(folder + "/" + cell + ".spice", cell, t);
-    gird::read_directions(folder + "/" + cell + ".v", sub);
+    auto sub = cell_netlist(folder, cell, t);
     gird::Settings s;
     s.mode = "flat";
     gird::flat::Model first(sub, s, t, 1);
@@ -318,9 +324,7 @@ static void check_joined(gird::flat::Model &m, const z3::model &found) {
 TEST_CASE("the trunk style joins every net of the small cases without flows") {
     auto t = project_template();
     for (auto [cell, sites] : {std::pair<const char *, int>{"gird_case_nand2", 4}, {"gird_case_aoi21", 6}}) {
-        std::string folder = source_dir() + "/tests/cases/gen/" + cell;
-        auto sub = gird::read_subckt(folder + "/" + cell + ".spice", cell, t);
-        gird::read_directions(folder + "/" + cell + ".v", sub);
+        auto sub = cell_netlist(source_dir() + "/tests/cases/gen/" + cell, cell, t);
         gird::Settings s;
         s.mode = "flat";
         gird::flat::Model first(sub, s, t, 1);
@@ -341,8 +345,7 @@ TEST_CASE("the trunk style joins every net of the small cases without flows") {
 TEST_CASE("a fixed placement is routed where it stands") {
     auto t = project_template();
     std::string folder = source_dir() + "/tests/cases/gen/gird_case_xnx2core";
-    auto sub = gird::read_subckt(folder + "/gird_case_xnx2core.spice", "gird_case_xnx2core", t);
-    gird::read_directions(folder + "/gird_case_xnx2core.v", sub);
+    auto sub = cell_netlist(folder, "gird_case_xnx2core", t);
     auto s = gird::read_settings(folder + "/placement_hand18.toml");
     auto r = gird::generate_flat(sub, s, t);
     CHECK(r.fixed);
