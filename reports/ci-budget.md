@@ -1,4 +1,4 @@
-Made by scripts/ci-budget.sh on 2026-12-20 from commit 5fb18fd, which ran `taskset -c 0,1 bash .ci/run` in a fresh clone.
+Made by scripts/ci-budget.sh on 2026-12-20 from commit 2601641, which ran `taskset -c 0,1 bash .ci/run` in a fresh clone.
 
 # CI budget
 
@@ -6,14 +6,14 @@ Every stage of `.ci/run` was timed in a clone of the committed tree, pinned to t
 
 | stage | wall time (s) | budget (min) | within budget |
 |---|---|---|---|
-| install and build girdgen | 73.5 | 5 | yes |
-| generate every cell | 5.4 | 8 | yes |
-| views and extraction | 3.9 | 3 | yes |
+| install and build girdgen | 46.1 | 5 | yes |
+| generate every cell | 1.3 | 8 | yes |
+| views and extraction | 3.2 | 3 | yes |
 | characterise both corners | not built yet | 12 | |
 | routed sampler block | 5.9 | 5 | yes |
-| pytest | 135.4 | 4 | yes |
-| signoff run | 21.3 | 15 | yes |
+| pytest | 112.1 | 4 | yes |
+| signoff run | 12.4 | 15 | yes |
 | margin | | 8 | |
-| total | 245.6 | 60 | yes |
+| total | 180.9 | 60 | yes |
 
 .ci/run exited with status 0. Its last line from signoff was: SIGNOFF OPEN gird (not signed off): 10 passed; open: liberty, arcs, spec; not applicable: lock, goals.
