@@ -71,6 +71,22 @@ def test_unknown_settings_key(generate, root, case, line):
     assert "unknown key" in reason
 
 
+# fixed placements, asked of gird_inv_2
+@pytest.mark.parametrize("case, line, words", [
+    ("unknown_device", 16, "names XP9, which the schematic does not hold"),
+    ("beyond", 13, "column 3 of XP1 lies beyond the 3 columns of 5 sites"),
+    ("no_column", 13, "fixed.devices.XP1 has no column"),
+    ("first_empty", 8, "leaves column 0 empty"),
+    ("missing_device", 8, "has no place for XN1"),
+])
+def test_bad_fixed_placement(generate, root, case, line, words):
+    settings = root / CASES / "fixed" / f"{case}.toml"
+    path, number, reason = refusal(generate(root / "cells/gird_inv_2", settings=settings))
+    assert path.name == "gird_inv_2.toml"
+    assert number == line
+    assert words in reason
+
+
 def test_unknown_kit_cell(generate, root):
     path, number, reason = refusal(generate(root / CASES / "unknown_kit_cell"))
     assert path.name == "sky130_fd_sc_hd.lef"
