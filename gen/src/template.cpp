@@ -14,6 +14,13 @@ long Template::rule(const std::string &name) const {
     return it->second;
 }
 
+const SecondContact &Template::second(const std::string &kind) const {
+    auto it = second_contacts.find(kind);
+    if (it == second_contacts.end())
+        throw InputError(path, 0, "second_contacts has no table for " + kind);
+    return it->second;
+}
+
 long Template::to_units(double um) const { return std::lround(um / grid_um); }
 
 namespace {
@@ -112,6 +119,14 @@ Template read_template(const std::string &path) {
     t.p_contact_tracks = r.integers("rows.p_contact_tracks");
     t.gate_contact_y = r.length("rows.gate_contact_y");
     t.pad_tracks = r.integers("rows.pad_tracks");
+    t.split_pad_tracks[0] = r.integers("rows.n_split_pad_tracks");
+    t.split_pad_tracks[1] = r.integers("rows.p_split_pad_tracks");
+    for (int row = 0; row < 2; ++row) {
+        const auto &pair = t.split_pad_tracks[row];
+        if (pair.size() != 2 || pair[1] != pair[0] + 1)
+            throw InputError(path, r.line(row ? "rows.p_split_pad_tracks" : "rows.n_split_pad_tracks"),
+                             "a split gate pad takes two neighbouring tracks");
+    }
     auto li1 = r.integers("rows.li1_tracks");
     auto met1 = r.integers("rows.met1_tracks");
     if (li1.size() != 2 || met1.size() != 2 || t.pad_tracks.size() != 2)
@@ -132,6 +147,17 @@ Template read_template(const std::string &path) {
 
     t.tap_sites = r.integer("tap.sites");
 
+    for (const char *kind : {"diff", "poly", "mcon"}) {
+        std::string table = std::string("second_contacts.") + kind;
+        r.node(table);
+        SecondContact form;
+        if (root.at_path(table + ".side"))
+            form.side = r.length(table + ".side");
+        if (root.at_path(table + ".stack"))
+            form.stack = r.length(table + ".stack");
+        t.second_contacts[kind] = form;
+    }
+
     const auto *rules = root["rules"].as_table();
     if (!rules)
         throw InputError(path, 0, "table [rules] is missing");
@@ -144,6 +170,10 @@ Template read_template(const std::string &path) {
 
     if (t.track_count < 2 || t.track_pitch <= 0 || t.site_width <= 0 || t.height <= 0 || t.max_sites < 1)
         throw InputError(path, 0, "the template's tracks, site or max_sites are out of range");
+    for (const auto &[kind, form] : t.second_contacts)
+        if (form.stack % t.track_pitch != 0 || form.side < 0 || form.stack < 0)
+            throw InputError(path, r.line("second_contacts." + kind), "second_contacts." + kind +
+                                                                          " stacks on whole tracks and never at a negative distance");
     for (int k : t.n_contact_tracks)
         if (k < 1 || k >= t.track_count - 1)
             throw InputError(path, r.line("rows.n_contact_tracks"), "contact track " + std::to_string(k) + " is out of range");

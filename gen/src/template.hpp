@@ -5,6 +5,13 @@
 
 namespace gird {
 
+// a second cut against the first: on one track at least `side` apart, or along one column exactly
+// `stack` apart; zero where the kind has no such form
+struct SecondContact {
+    long side = 0;
+    long stack = 0;
+};
+
 // the cell template, every length in 5 nm units
 struct Template {
     std::string path;
@@ -37,6 +44,7 @@ struct Template {
     std::vector<int> p_contact_tracks;
     long gate_contact_y = 0;
     std::vector<int> pad_tracks;
+    std::vector<int> split_pad_tracks[2];   // n, p
     int li1_low = 0, li1_high = 0;
     int met1_low = 0, met1_high = 0;
 
@@ -49,11 +57,14 @@ struct Template {
 
     int tap_sites = 0;
 
+    std::map<std::string, SecondContact> second_contacts;   // diff, poly, mcon
+
     std::map<std::string, long> rules;
 
     long track_y(int k) const { return track_offset + track_pitch * k; }
     long column_x(int j) const { return column_offset + column_pitch * j; }
     long rule(const std::string &name) const;
+    const SecondContact &second(const std::string &kind) const;
     long to_units(double um) const;
 };
 
