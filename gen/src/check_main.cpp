@@ -37,11 +37,11 @@ static std::string right(const std::string &text, size_t width) {
 static void print_contacts(const ContactReport &r, const Template &t) {
     std::cout << r.cell << "\n";
     std::cout << "  " << padded("kind", 6) << padded("first cut (um)", 18) << right("cuts", 4) << "  "
-              << padded("two fit", 9) << "verdict\n";
+              << padded("second", 8) << "verdict\n";
     for (const auto &c : r.connections) {
-        std::string verdict = c.cuts >= 2 ? "two or more" : c.two_fit ? "one cut where two fit" : "single, one fits";
+        std::string verdict = c.cuts >= 2 ? "two or more" : c.two_fit() ? "one cut where two fit" : "single, one fits";
         std::cout << "  " << padded(c.kind, 6) << padded("(" + um(c.x2, t) + ", " + um(c.y2, t) + ")", 18)
-                  << right(std::to_string(c.cuts), 4) << "  " << padded(c.two_fit ? "yes" : "no", 9) << verdict << "\n";
+                  << right(std::to_string(c.cuts), 4) << "  " << padded(c.two_fit() ? c.form : "no", 8) << verdict << "\n";
     }
     ContactTally all = r.total();
     std::cout << r.cell << ": " << all.connections << " connections, " << all.with_two << " with two or more cuts, "
@@ -175,7 +175,7 @@ int main(int argc, char **argv) {
         int failures = 0;
         for (const auto &r : contacts)
             for (const auto &c : r.connections)
-                if (c.cuts == 1 && c.two_fit) {
+                if (c.cuts == 1 && c.two_fit()) {
                     std::cout << r.cell << ": one cut where two fit: " << c.kind << " at (" << um(c.x2, t) << ", "
                               << um(c.y2, t) << ")\n";
                     failures++;

@@ -12,7 +12,8 @@ struct Connection {
     std::string kind;    // diff, poly or mcon
     long x2 = 0, y2 = 0; // centre of its first cut, in half units
     int cuts = 0;
-    bool two_fit = false;
+    std::string form;    // side or stack where a second cut fits, else empty
+    bool two_fit() const { return !form.empty(); }
 };
 
 struct ContactTally {

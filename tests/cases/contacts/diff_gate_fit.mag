@@ -3,19 +3,19 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << ndiff >>
-rect 0 0 121 200
-rect 151 0 231 200
+rect 100 100 231 184
+rect 261 100 321 184
 << poly >>
-rect 121 -26 151 0
-rect 121 200 151 226
+rect 231 74 261 100
+rect 231 184 261 210
 << scnfet >>
-rect 121 0 151 200
+rect 231 100 261 184
 << ndiffc >>
-rect 12 83 46 117
+rect 112 125 146 159
 << locali >>
-rect -30 83 140 117
+rect 112 109 146 175
 << labels >>
-rlabel locali 12 83 46 117 0 A
+rlabel locali 112 125 146 159 0 A
 << properties >>
-string FIXED_BBOX 0 0 250 220
+string FIXED_BBOX 0 0 371 300
 << end >>

@@ -3,19 +3,19 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << ndiff >>
-rect 0 0 120 200
-rect 150 0 230 200
+rect 100 100 230 184
+rect 260 100 320 184
 << poly >>
-rect 120 -26 150 0
-rect 120 200 150 226
+rect 230 74 260 100
+rect 230 184 260 210
 << scnfet >>
-rect 120 0 150 200
+rect 230 100 260 184
 << ndiffc >>
-rect 12 83 46 117
+rect 112 125 146 159
 << locali >>
-rect -30 83 140 117
+rect 112 109 146 175
 << labels >>
-rlabel locali 12 83 46 117 0 A
+rlabel locali 112 125 146 159 0 A
 << properties >>
-string FIXED_BBOX 0 0 250 220
+string FIXED_BBOX 0 0 370 300
 << end >>

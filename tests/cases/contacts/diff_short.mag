@@ -3,13 +3,13 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << ndiff >>
-rect 0 0 58 117
+rect 100 100 158 217
 << ndiffc >>
-rect 12 8 46 42
+rect 112 108 146 142
 << locali >>
-rect 12 -30 46 150
+rect 112 92 146 158
 << labels >>
-rlabel locali 12 8 46 42 0 A
+rlabel locali 112 108 146 142 0 A
 << properties >>
-string FIXED_BBOX 0 0 100 150
+string FIXED_BBOX 0 0 300 300
 << end >>

@@ -3,13 +3,14 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect -50 -50 200 100
+rect 83 83 117 117
 << viali >>
-rect 12 6 46 40
+rect 83 83 117 117
 << metal1 >>
-rect 0 0 129 46
+rect 71 77 129 123
+rect 248 14 276 186
 << labels >>
-rlabel locali 12 6 46 40 0 A
+rlabel locali 83 83 117 117 0 A
 << properties >>
-string FIXED_BBOX 0 0 200 100
+string FIXED_BBOX 0 0 400 200
 << end >>

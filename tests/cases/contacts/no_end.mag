@@ -8,3 +8,5 @@ rect 0 0 106 34
 rect 0 0 34 34
 << metal1 >>
 rect -20 -20 126 54
+<< properties >>
+string FIXED_BBOX 0 0 184 100

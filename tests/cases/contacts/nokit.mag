@@ -5,4 +5,6 @@ timestamp 0
 << locali >>
 rect 0 0 106 34
 << labels >>
+<< properties >>
+string FIXED_BBOX 0 0 184 100
 << end >>

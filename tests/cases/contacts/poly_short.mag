@@ -3,13 +3,14 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << poly >>
-rect 0 0 121 66
+rect 84 33 150 87
+rect 60 196 180 230
 << polycont >>
-rect 10 16 44 50
+rect 100 43 134 77
 << locali >>
-rect -30 -30 140 96
+rect 100 27 134 93
 << labels >>
-rlabel locali 10 16 44 50 0 A
+rlabel locali 100 43 134 77 0 A
 << properties >>
-string FIXED_BBOX 0 0 300 100
+string FIXED_BBOX 0 0 240 300
 << end >>

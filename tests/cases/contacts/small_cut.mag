@@ -9,4 +9,6 @@ rect 0 0 33 34
 << metal1 >>
 rect -20 -20 126 54
 << labels >>
+<< properties >>
+string FIXED_BBOX 0 0 184 100
 << end >>

@@ -3,17 +3,19 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 0 0 105 34
-rect 400 0 506 34
+rect 83 83 117 117
+rect 583 83 617 117
+rect 418 17 452 183
+rect 748 17 782 183
 << viali >>
-rect 0 0 34 34
-rect 400 0 506 34
+rect 83 83 117 117
+rect 583 83 617 117
 << metal1 >>
-rect -20 -20 125 54
-rect 380 -20 526 54
+rect 71 77 129 123
+rect 571 77 629 123
 << labels >>
-rlabel locali 0 0 34 34 0 A
-rlabel locali 400 0 434 34 0 B
+rlabel locali 83 83 117 117 0 A
+rlabel locali 583 83 617 117 0 B
 << properties >>
-string FIXED_BBOX 0 0 600 100
+string FIXED_BBOX 0 0 800 200
 << end >>

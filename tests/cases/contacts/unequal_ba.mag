@@ -3,17 +3,19 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 0 0 106 34
-rect 400 0 505 34
+rect 183 83 217 117
+rect 683 83 717 117
+rect 18 17 52 183
+rect 348 17 382 183
 << viali >>
-rect 0 0 106 34
-rect 400 0 434 34
+rect 183 83 217 117
+rect 683 83 717 117
 << metal1 >>
-rect -20 -20 126 54
-rect 380 -20 525 54
+rect 171 77 229 123
+rect 671 77 729 123
 << labels >>
-rlabel locali 0 0 34 34 0 B
-rlabel locali 400 0 434 34 0 A
+rlabel locali 183 83 217 117 0 B
+rlabel locali 683 83 717 117 0 A
 << properties >>
-string FIXED_BBOX 0 0 600 100
+string FIXED_BBOX 0 0 800 200
 << end >>

@@ -3,13 +3,13 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 0 0 94 94
+rect 83 83 117 117
 << viali >>
-rect 0 0 34 34
+rect 83 83 117 117
 << metal1 >>
-rect -20 -20 120 120
+rect 71 77 129 123
 << labels >>
-rlabel locali 0 0 34 34 0 A
+rlabel locali 83 83 117 117 0 A
 << properties >>
-string FIXED_BBOX 0 0 150 150
+string FIXED_BBOX 0 0 200 272
 << end >>
