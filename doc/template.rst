@@ -321,40 +321,117 @@ Magic draws npc as each poly contact grown by 0.10 (licon.15), so a gate contact
 Second contacts
 ===============
 
-Every connection between two layers takes a second contact where the template lets two fit. The three
-kinds are drawn as follows.
+Every connection between two layers takes a second contact where the template lets two fit. The forms
+of the second contact are defined once, in ``[second_contacts]`` of ``template/gird.toml``, and girdgen's
+first objective and the contact report (``girdcheck contacts``) both read that table. A second cut stands
+against the first either side by side, on the same track at least ``side`` away, or stacked, in the same
+column exactly ``stack`` away (centre to centre). A second cut anywhere else is not a form.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 40 40
+   :widths: 14 12 12 62
 
    * - connection
-     - two contacts
-     - cost
+     - side
+     - stack
+     - how girdgen draws it
    * - diffusion to li1
-     - stacked on the contact tracks of a device of 0.59 or more, 0.34 apart
-     - none. A diffusion narrower than 0.59 keeps one contact, because girdgen draws no two side by
-       side yet.
+     - 0.37
+     - 0.34
+     - Stacked on neighbouring contact tracks of a device of 0.59 or more, at no cost in width.
+       Side by side in a gap of the two-contact class on a strip of one track (a device under
+       0.59), 0.37 apart (licon.1 0.17 + licon.2 0.17 + the margin). The pair's li1 runs 0.08 past
+       both contacts along the track (li.5), 0.70 long.
    * - poly to li1
-     - on the centres of pad tracks 7 and 8 (2.55 and 2.89), 0.17 apart (licon.2). The poly pad grows
-       to 0.27 x 0.67 (licon.8, licon.8a). Its li1 runs 0.08 past both contacts (li.5), either along
-       the gate column, from 2.385 to 3.055, or across it, 0.33 wide over tracks 7 and 8.
-     - along the column, the gate column keeps li1 off tracks 6 and 9, which the li1 would face 0.09
-       away, and a node of a gap column beside the pad on track 6 or 9 stands a step of 0.37 from the
-       pad, because the li1 corners would otherwise come within 0.17. Across it, the gap nodes beside
-       the pad on tracks 7 and 8 join the pad, and the steps beside it are at least 0.255, so the pad
-       faces no gap node on tracks 6 and 9. girdgen chooses the form for each pad.
+     - none
+     - 0.34
+     - On the centres of pad tracks 7 and 8 (2.55 and 2.89). The poly pad grows to 0.27 x 0.67
+       (licon.8, licon.8a). Its li1 runs 0.08 past both contacts (li.5), either along the gate
+       column, from 2.385 to 3.055, or across it, 0.33 wide over tracks 7 and 8.
    * - li1 to met1
-     - side by side: two mcons on one track in neighbouring gap columns, joined on li1 across the
-       gate column between them and on met1, at least 0.49 - 0.17 = 0.32 apart (ct.2 0.19).
-       Stacked: two mcons in one gap column two tracks apart, joined on li1 and met1 through the
-       track between them, 0.68 - 0.17 = 0.51 apart
-     - side by side, the li1 and met1 of the track between them. Stacked, no width, and the li1 and
-       met1 of the three tracks in that column. mcons on neighbouring tracks of one column are still
-       never drawn.
+     - 0.49
+     - 0.68
+     - Side by side on one track in neighbouring gap columns, joined on li1 across the gate column
+       between them and on met1. Stacked in one gap column two tracks apart, joined on li1 and met1
+       through the track between them.
+
+The costs differ. A stacked diffusion pair or mcon pair costs no width. Two diffusion contacts side by
+side widen the gap, and an mcon pair side by side takes the li1 and met1 of the track between its gap
+columns. A poly pad with two contacts keeps tracks 6 and 9 of its gate column clear when its li1 runs
+along the column, and a node of a gap column beside the pad on track 6 or 9 then stands a step of 0.37
+from the pad, because the li1 corners would otherwise come within 0.17. Across the column, the gap nodes
+beside the pad on tracks 7 and 8 join the pad, and the steps beside it are at least 0.255. girdgen
+chooses the form of each pad. mcons on neighbouring tracks of one column are never drawn.
 
 The poly pad with two contacts keeps 0.47 from the diffusion of either row (licon.14 0.19, licon.9
 0.235) and 0.24 from the pad of a neighbouring gate at the gate pitch of 0.51 (poly.2).
+
+.. list-table:: The two-contact gap class
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - quantity
+     - value
+     - derivation
+   * - gap centre to each contact
+     - 0.185
+     - half of 0.37
+   * - gap centre to a gate beside it
+     - 0.45
+     - at least 0.185 + 0.245 = 0.43 for licon.11 plus the margin. The pair's li1 ends 0.35 from
+       the gap centre, so two such pairs across one gate stand 2 x (0.45 - 0.35) = 0.20 apart, li.3
+       plus the margin. The step is taken on both sides of the gap whether or not the row holds a
+       device there.
+   * - outer gap to the cell edge
+     - 0.495
+     - 0.31 + 0.185, so an outer gap of this class widens the cell by 0.185
+   * - across a break
+     - 0.775 and 0.96
+     - the break of 0.59 (difftap.3 plus the margin between the diffusion ends) grown by 0.185 for
+       each side of it that holds a pair
+
+The pair's li1 ends 0.015 short of the li1 of a gate column node on its track beside the gap, so that
+node joins the pair or stays empty. The pair's li1 is 0.17 high, so the nodes of the gap column above
+and below the track stay free, and a gate column node on those tracks meets it corner to corner only.
+
+Split gates
+===========
+
+Where the p and n devices of a column take different gate nets (a transmission gate, or the enable pair
+of a tristate inverter), the poly is cut between the rows and each device takes a contact of its own.
+The n pad sits between tracks 6 and 7 (y = 2.38) and the p pad between tracks 8 and 9 (y = 3.06)
+(``n_split_pad_tracks`` and ``p_split_pad_tracks``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - quantity
+     - value
+     - derivation
+   * - n pad contact to n diffusion
+     - 0.30
+     - (2.38 - 0.085) - 1.995, against licon.14 (0.19)
+   * - p pad contact to p diffusion
+     - 0.30
+     - 3.445 - (3.06 + 0.085), against licon.9 (0.235)
+   * - n poly pad to p poly pad
+     - 0.35
+     - (3.06 - 0.165) - (2.38 + 0.165), against poly.2 (0.21)
+   * - li1 of the n pad to li1 of the p pad
+     - 0.35
+     - the same figures on li1, against li.3 (0.17)
+   * - npc of the two pads
+     - 0.31
+     - each contact grown by 0.10 (licon.15), against npc.2 (0.27)
+
+The li1 of each pad runs 0.08 past its contact along the column (li.5), from 2.215 to 2.545 for the n
+pad and from 2.895 to 3.225 for the p pad. It joins the node of the outer track (6 or 9) and covers
+part of the inner track (7 or 8), so that node of the gate column joins the pad or stays empty, and a
+gap node beside it on the inner track joins it or keeps the li1 pitch. A second contact does not fit
+on a split pad, because the stacked position 0.34 away falls on the other pad's poly or within licon.14
+or licon.9 of the diffusion, so each split pad is a connection where one fits. ``split_gates = false``
+in a cell's settings keeps every column on one gate net.
 
 Relaxed margin
 ==============
@@ -416,8 +493,9 @@ two tracks apart (0.51) is no spacing at all.
      - 0.37 between the centres of two li1 pieces of 0.17 on one track
 
 girdgen takes the distance between neighbouring columns (a gap and a gate) from a fixed set,
-0.245, 0.255, 0.265, 0.27, 0.29, 0.295, 0.30, 0.345 and 0.37 um. Each value is the least step, half
-of a pitch above, a pitch less the least step, or the li1 spacing. A pin on li1 spans two steps, or one
+0.245, 0.255, 0.265, 0.27, 0.29, 0.295, 0.30, 0.325, 0.345, 0.37, 0.45 and 0.51 um. Each value is the
+least step, half of a pitch above, a pitch less the least step, the li1 spacing, the step beside two
+diffusion contacts side by side, or a break beside one or two such gaps less that step. A pin on li1 spans two steps, or one
 step of at least 0.30, so that its length of at least 0.47 holds a pin column.
 
 The template takes licon.11 as 0.055. Magic's deck checks 0.050 against standard-cell gates, so the

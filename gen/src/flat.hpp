@@ -76,6 +76,10 @@ struct Distances {
     long gap_break = 0;    // gap to gap across a skipped gate
     long li1_pitch = 0;
     long pin_step = 0;     // a one-step run at least this long holds a pin column
+    long side_half = 0;    // gap centre to each of two diffusion contacts side by side
+    long side_step = 0;    // gap to gate beside two diffusion contacts side by side
+    long mcon_side = 0;    // least distance of an mcon pair side by side
+    int mcon_stack = 0;    // tracks between the mcons of a stacked pair, 0 for none
     std::vector<long> steps;   // the distances a step between neighbouring columns may take
 };
 
@@ -114,6 +118,10 @@ public:
     std::vector<std::vector<z3::expr>> strip[2];     // row, gap, index into the row's contact tracks
     std::vector<std::vector<z3::expr>> gap_net[2];   // row, gap, net
     std::vector<std::vector<z3::expr>> gate_net;     // column, net
+    std::vector<std::vector<z3::expr>> gate_row[2];  // row, column, net
+    std::vector<z3::expr> split;                     // column: its p and n gates take different nets
+    std::vector<z3::expr> side[2];                   // row, gap: two contacts side by side
+    z3::expr wide_left{ctx}, wide_right{ctx};        // an outer gap holds two contacts side by side
     std::vector<std::vector<z3::expr>> level;        // step, level: the step is at least steps[level]
 
     // routing
@@ -123,6 +131,7 @@ public:
     std::vector<std::vector<int>> incident;
     std::map<int, std::vector<z3::expr>> UN, UE;        // net -> node or edge in use
     std::map<int, std::vector<z3::expr>> forced_node, forced_edge;
+    std::map<int, std::vector<z3::expr>> pad_inner;     // net -> node: the inner node of the net's split pad
     std::map<int, std::vector<Run>> runs;
     std::vector<Pair> pairs;
     std::map<int, std::vector<std::vector<z3::expr>>> reasons;   // net -> edge -> what may put the edge in use
@@ -133,6 +142,13 @@ public:
     std::vector<z3::expr> pad_across;                   // its li1 runs past the contacts across the column
     z3::expr contacts_goal{ctx}, margin_goal{ctx};
     Figures figures;
+
+    // a gate pad: shared by both rows on pad tracks 7 and 8, or the n or p pad of a split column on
+    // its own two tracks, of which the outer one is held and the inner one joins the pad if used
+    enum Pad { SHARED = 0, SPLIT_N = 1, SPLIT_P = 2 };
+    z3::expr pad_at(int pad, int c, int n);
+    std::vector<int> pad_tracks(int pad) const;
+    int pad_held(int pad) const;
 
     void classify_nets();
     void fix(const std::map<std::string, Fixed> &where);
@@ -194,7 +210,7 @@ private:
     bool supply(int n) const { return n == vgnd || n == vpwr; }
     int rail_of(int v) const;
     Figures tally(const z3::model &m, const std::map<int, std::vector<bool>> &kept_nodes,
-                  const std::map<int, std::vector<bool>> &kept_edges, int sites);
+                  const std::map<int, std::vector<bool>> &kept_edges, int sites, const std::vector<long> &x);
 };
 
 long value_of(const z3::model &m, const z3::expr &e);

@@ -97,7 +97,8 @@ Layout Model::draw(const z3::model &m, int sites) {
                 step[s] = dist.steps[k];
         span += step[s];
     }
-    long left = dist.edge + (l.width - 2 * dist.edge - span) / 2;
+    long extra_left = truth(m, wide_left) ? dist.side_half : 0, extra_right = truth(m, wide_right) ? dist.side_half : 0;
+    long left = dist.edge + extra_left + (l.width - 2 * dist.edge - span - extra_left - extra_right) / 2;
     x[0] = left;
     for (int col = 1; col < K; ++col)
         x[col] = x[col - 1] + step[col - 1];
@@ -132,8 +133,8 @@ Layout Model::draw(const z3::model &m, int sites) {
             long y2 = r == NROW ? tpl.n_diff_top : tpl.p_diff_bottom + dev(d).width;
             bool shared_left = c > 0 && at[r][c - 1] >= 0;
             bool shared_right = c + 1 < S && at[r][c + 1] >= 0;
-            long x1 = shared_left ? boundary(c) : px(c) - end_ext;
-            long x2 = shared_right ? boundary(c + 1) : px(c + 1) + end_ext;
+            long x1 = shared_left ? boundary(c) : px(c) - end_ext - (truth(m, side[r][c]) ? dist.side_half : 0);
+            long x2 = shared_right ? boundary(c + 1) : px(c + 1) + end_ext + (truth(m, side[r][c + 1]) ? dist.side_half : 0);
             l.add(diff, {x1, y1, x2, y2});
             l.add(fet, {gx(c) - gate_half, y1, gx(c) + gate_half, y2});
         }
@@ -145,6 +146,13 @@ Layout Model::draw(const z3::model &m, int sites) {
             for (size_t i = 0; i < row.size(); ++i)
                 if (truth(m, strip[r][g][i]))
                     on.push_back(row[i]);
+            if (truth(m, side[r][g])) {
+                long y = tpl.track_y(on.front()), reach = dist.side_half + cut + li_ext;
+                l.add(cont, centred(px(g) - dist.side_half, y, cut, cut));
+                l.add(cont, centred(px(g) + dist.side_half, y, cut, cut));
+                l.add("locali", {px(g) - reach, y - cut, px(g) + reach, y + cut});
+                continue;
+            }
             for (int k : on)
                 l.add(cont, centred(px(g), tpl.track_y(k), cut, cut));
             long low = tpl.track_y(*std::min_element(on.begin(), on.end())) - cut - li_ext;
@@ -159,6 +167,19 @@ Layout Model::draw(const z3::model &m, int sites) {
         int n = at[NROW][c], p = at[PROW][c];
         if (n < 0 && p < 0)
             continue;
+        if (truth(m, split[c])) {
+            for (int r = 0; r < 2; ++r) {
+                const auto &on = tpl.split_pad_tracks[r];
+                long y = (tpl.track_y(on[0]) + tpl.track_y(on[1])) / 2;
+                int d = r == NROW ? n : p;
+                long end = r == NROW ? tpl.n_diff_top - dev(d).width - endcap : tpl.p_diff_bottom + dev(d).width + endcap;
+                l.add("poly", {gx(c) - gate_half, std::min(end, y), gx(c) + gate_half, std::max(end, y)});
+                l.add("poly", {gx(c) - pad_half_x, y - pad_half_y, gx(c) + pad_half_x, y + pad_half_y});
+                l.add("polycont", centred(gx(c), y, cut, cut));
+                l.add("locali", {gx(c) - cut, y - cut - li_ext, gx(c) + cut, y + cut + li_ext});
+            }
+            continue;
+        }
         std::vector<long> cuts = {tpl.gate_contact_y};
         if (truth(m, double_gate[c]))
             cuts = {tpl.track_y(tpl.pad_tracks[0]), tpl.track_y(tpl.pad_tracks[1])};
@@ -263,7 +284,7 @@ Layout Model::draw(const z3::model &m, int sites) {
                 }
     }
 
-    figures = tally(m, kept_nodes, kept_edges, sites);
+    figures = tally(m, kept_nodes, kept_edges, sites, x);
 
     l.properties.push_back({"LEFclass", "CORE"});
     l.properties.push_back({"LEFsite", tpl.site});

@@ -16,18 +16,24 @@ void Model::pair_up() {
             for (int t = tpl.met1_low; t <= tpl.met1_high; ++t) {
                 auto mcon = [&](int c, int k) { return find_edge(node(LI1, c, k), node(MET1, c, k)); };
                 std::vector<std::pair<std::string, std::vector<int>>> forms;
-                if (col + 2 < K)
+                if (dist.mcon_side && col + 2 < K)
                     forms.push_back({"side", {mcon(col, t), mcon(col + 2, t), find_edge(node(LI1, col, t), node(LI1, col + 1, t)),
                                               find_edge(node(LI1, col + 1, t), node(LI1, col + 2, t)),
                                               find_edge(node(MET1, col, t), node(MET1, col + 2, t))}});
-                if (t + 2 <= tpl.met1_high)
-                    forms.push_back({"stack", {mcon(col, t), mcon(col, t + 2), find_edge(node(LI1, col, t), node(LI1, col, t + 1)),
-                                               find_edge(node(LI1, col, t + 1), node(LI1, col, t + 2)),
-                                               find_edge(node(MET1, col, t), node(MET1, col, t + 1)),
-                                               find_edge(node(MET1, col, t + 1), node(MET1, col, t + 2))}});
+                int top = t + dist.mcon_stack;
+                if (dist.mcon_stack && top <= tpl.met1_high) {
+                    std::vector<int> list = {mcon(col, t), mcon(col, top)};
+                    for (int k = t; k < top; ++k) {
+                        list.push_back(find_edge(node(LI1, col, k), node(LI1, col, k + 1)));
+                        list.push_back(find_edge(node(MET1, col, k), node(MET1, col, k + 1)));
+                    }
+                    forms.push_back({"stack", list});
+                }
                 for (auto &[form, list] : forms) {
                     z3::expr chosen = bool_var("pair_" + form + "_" + nets[n].name + "_" + std::to_string(col) + "_" + std::to_string(t));
                     std::vector<z3::expr> needs;
+                    if (form == "side")
+                        needs.push_back(pair_at_least(col, col + 1, dist.mcon_side));
                     for (int e : list) {
                         needs.push_back(UE[n][e]);
                         reasons[n][e].push_back(chosen);
@@ -56,7 +62,7 @@ void Model::objectives() {
         z3::expr across = bool_var("gate2_across_" + std::to_string(c));
         double_gate.push_back(two);
         pad_across.push_back(across);
-        add_route(z3::implies(two, used[c]));
+        add_route(z3::implies(two, used[c] && !split[c]));
         add_route(z3::implies(across, two));
         for (int beyond : {low - 1, high + 1}) {
             if (has_node(LI1, col, beyond))
@@ -75,8 +81,15 @@ void Model::objectives() {
                 add_route(z3::implies(across && present(beside), edge_present(find_edge(beside, node(LI1, col, t)))));
             }
         }
-        add_route(z3::implies(contacts_goal && used[c], two));
+        add_route(z3::implies(contacts_goal && used[c] && !split[c], two));
     }
+
+    // a strip of one track takes its second contact side by side
+    for (int r = 0; r < 2; ++r)
+        for (int g = 0; g <= S; ++g) {
+            z3::expr single = strip[r][g].size() > 1 ? contact[r][g] && !strip[r][g][1] : contact[r][g];
+            add_route(z3::implies(contacts_goal && single, side[r][g]));
+        }
 
     // every mcon has a partner
     std::map<std::pair<int, int>, std::vector<z3::expr>> partners;   // net, mcon edge -> pairs
@@ -130,7 +143,7 @@ void Model::objectives() {
 
 // the counts of the drawn layout, in the units of the contact report and the margin figures
 Figures Model::tally(const z3::model &m, const std::map<int, std::vector<bool>> &kept_nodes,
-                     const std::map<int, std::vector<bool>> &kept_edges, int sites) {
+                     const std::map<int, std::vector<bool>> &kept_edges, int sites, const std::vector<long> &x) {
     Figures f;
     int tracks = tpl.track_count;
     std::vector<int> net_at(nodes.size(), -1);
@@ -150,7 +163,7 @@ Figures Model::tally(const z3::model &m, const std::map<int, std::vector<bool>> 
         for (int g = 0; g <= S; ++g) {
             if (!truth(m, contact[r][g]))
                 continue;
-            int on = 0;
+            int on = truth(m, side[r][g]) ? 2 : 0;
             for (auto &s : strip[r][g])
                 on += truth(m, s);
             f.diff.connections++;
@@ -160,10 +173,16 @@ Figures Model::tally(const z3::model &m, const std::map<int, std::vector<bool>> 
                 f.diff.single_where_one_fits++;
         }
 
-    // gate contacts
+    // gate contacts; a split column's two pads have no room for a second contact each, because the
+    // other pad's poly and li1 stand where it would go
     for (int c = 0; c < S; ++c) {
         if (!truth(m, used[c]))
             continue;
+        if (truth(m, split[c])) {
+            f.poly.connections += 2;
+            f.poly.single_where_one_fits += 2;
+            continue;
+        }
         f.poly.connections++;
         if (truth(m, double_gate[c]))
             f.poly.with_two++;
@@ -237,20 +256,63 @@ Figures Model::tally(const z3::model &m, const std::map<int, std::vector<bool>> 
             facing_before = facing;
         }
     }
+    // a split pad's li1 covers part of its inner track, joined to the pad's own node
+    std::map<std::pair<int, int>, std::pair<int, int>> pad_li1;   // gate column, inner track -> net, held track
+    for (int c = 0; c < S; ++c)
+        if (truth(m, split[c]))
+            for (int kind : {SPLIT_N, SPLIT_P}) {
+                int row = kind == SPLIT_N ? NROW : PROW;
+                auto on = pad_tracks(kind);
+                int inner = pad_held(kind) == on[0] ? on[1] : on[0];
+                for (int n = 0; n < (int)nets.size(); ++n)
+                    if (truth(m, gate_row[row][c][n]))
+                        pad_li1[{2 * c + 1, inner}] = {n, pad_held(kind)};
+            }
+    auto li1_across = [&](int col, int t) {
+        int n = li1_net(col, t);
+        auto it = pad_li1.find({col, t});
+        return n < 0 && it != pad_li1.end() ? it->second.first : n;
+    };
     auto joined_up = [&](int n, int col, int t) {
+        auto inner = pad_li1.find({col, t}), below = pad_li1.find({col, t - 1});
+        if (inner != pad_li1.end() && inner->second == std::make_pair(n, t - 1))
+            return true;
+        if (below != pad_li1.end() && below->second == std::make_pair(n, t))
+            return true;
         return has_node(LI1, col, t - 1) && kept_edge(n, node(LI1, col, t - 1), node(LI1, col, t));
     };
+    long counted = tpl.rule("li.3") + 2 * tpl.margin + 2 * dist.cut;
     for (int col = 0; col + 1 < K; ++col) {
         bool facing_before = false;
+        bool near = x[col + 1] - x[col] < counted;
         for (int t = 1; t + 1 < tracks; ++t) {
-            int left = li1_net(col, t), right = li1_net(col + 1, t);
-            bool facing = left >= 0 && right >= 0 && left != right;
+            int left = li1_across(col, t), right = li1_across(col + 1, t);
+            bool facing = near && left >= 0 && right >= 0 && left != right;
             bool continues = facing && facing_before && joined_up(left, col, t) && joined_up(right, col + 1, t);
             if (facing && !continues)
                 f.li1_relaxed++;
             facing_before = facing;
         }
     }
+
+    // the li1 of two diffusion pairs side by side, facing each other across one gate column
+    long bar = dist.side_half + dist.cut + tpl.rule("li.5");
+    auto strip_net = [&](int r, int g) {
+        for (int n = 0; n < (int)nets.size(); ++n)
+            if (truth(m, gap_net[r][g][n]))
+                return n;
+        return -1;
+    };
+    for (int r = 0; r < 2; ++r)
+        for (int g = 0; g < S; ++g) {
+            if (!truth(m, side[r][g]) || !truth(m, side[r][g + 1]) || strip_net(r, g) == strip_net(r, g + 1))
+                continue;
+            long gap = x[2 * g + 2] - x[2 * g] - 2 * bar;
+            if (gap < tpl.rule("li.3") + tpl.margin)
+                f.li1_minimum++;
+            else if (gap < tpl.rule("li.3") + 2 * tpl.margin)
+                f.li1_relaxed++;
+        }
 
     // met1 pads beside met1 of another net on the next track
     for (int col = 0; col < K; col += 2)

@@ -18,6 +18,23 @@ Distances distances(const Template &t) {
     d.li1_pitch = t.rule("li.1") + t.rule("li.3") + t.margin;
     d.pin_step = t.column_pitch - 2 * d.cut + 2;
 
+    // the second-contact forms of the template, as girdgen draws them
+    const SecondContact &diff = t.second("diff"), &poly = t.second("poly"), &mcon = t.second("mcon");
+    if (diff.stack != t.track_pitch)
+        throw InputError(t.path, 0, "second_contacts.diff.stack must be the track pitch, where girdgen stacks diffusion contacts");
+    if (poly.stack != (t.pad_tracks[1] - t.pad_tracks[0]) * t.track_pitch)
+        throw InputError(t.path, 0, "second_contacts.poly.stack must be the distance of the pad tracks");
+    if (diff.side < t.rule("licon.1") + t.rule("licon.2"))
+        throw InputError(t.path, 0, "second_contacts.diff.side is under licon.1 plus licon.2");
+    d.side_half = (diff.side + 1) / 2;
+    // the li1 of the pair runs 0.08 past both contacts (li.5); it ends short of the li1 of a gate
+    // column node on its track, and two such pairs across one gate keep li.3 plus the margin
+    long pair_li1 = d.side_half + d.cut + t.rule("li.5");
+    long pairs_apart = (t.rule("li.3") + t.margin + 1) / 2;
+    d.side_step = std::max({gap_gate + d.side_half, pair_li1 + d.cut + 1, pair_li1 + pairs_apart});
+    d.mcon_side = mcon.side;
+    d.mcon_stack = (int)(mcon.stack / t.track_pitch);
+
     // a step takes the least gap to gate distance, or a value that meets one of the pair
     // distances with a neighbour at the least or at half, the li1 pitch or the pin step
     std::set<long> values = {gap_gate, d.li1_pitch, d.pin_step};
@@ -25,6 +42,11 @@ Distances distances(const Template &t) {
         values.insert((pair + 1) / 2);
         values.insert(pair - gap_gate);
     }
+
+    // beside two contacts side by side, and across a break beside one or two such gaps
+    values.insert(d.side_step);
+    for (long pair : {d.gap_break + d.side_half, d.gap_break + 2 * d.side_half})
+        values.insert(pair - d.side_step);
     for (long v : values)
         if (v >= gap_gate)
             d.steps.push_back(v);
@@ -198,12 +220,13 @@ void Model::place() {
     }
     add_place(used[0]);
 
-    // one gate net per column, so the p and n gates of a column share one poly line and one pad
-    for (int p : devices[PROW])
-        for (int n : devices[NROW])
-            if (dev(p).gate != dev(n).gate)
-                for (int c = 0; c < S; ++c)
-                    add_place(!(A[p][c] && A[n][c]));
+    // without split gates, the p and n gates of a column share one poly line and one pad
+    if (!set.split_gates)
+        for (int p : devices[PROW])
+            for (int n : devices[NROW])
+                if (dev(p).gate != dev(n).gate)
+                    for (int c = 0; c < S; ++c)
+                        add_place(!(A[p][c] && A[n][c]));
 
     // neighbours in a row share diffusion, so their facing nets agree
     for (int r = 0; r < 2; ++r)
@@ -303,6 +326,10 @@ z3::expr Model::width_within(int sites) {
         terms.push_back(inside[c]);
         weights.push_back((int)(2 * dist.steps.front()));
     }
+    for (const z3::expr &wide : {wide_left, wide_right}) {
+        terms.push_back(wide);
+        weights.push_back((int)dist.side_half);
+    }
     for (int s = 0; s < K - 1; ++s)
         for (size_t k = 1; k < dist.steps.size(); ++k) {
             terms.push_back(level[s][k]);
@@ -362,16 +389,79 @@ void Model::derive() {
         }
     }
     for (int c = 0; c < S; ++c) {
-        std::vector<z3::expr> per_net;
+        std::vector<z3::expr> per_net, per_row[2];
         for (int n = 0; n < nn; ++n) {
-            std::vector<z3::expr> list;
+            std::vector<z3::expr> list, in_row[2];
             for (int d = 0; d < (int)sub.devices.size(); ++d)
-                if (net_of(d, Side::GATE) == n)
+                if (net_of(d, Side::GATE) == n) {
                     list.push_back(A[d][c]);
+                    in_row[row_of(d)].push_back(A[d][c]);
+                }
             per_net.push_back(any(list));
+            for (int r = 0; r < 2; ++r)
+                per_row[r].push_back(any(in_row[r]));
         }
         gate_net.push_back(per_net);
+        for (int r = 0; r < 2; ++r)
+            gate_row[r].push_back(per_row[r]);
+
+        std::vector<z3::expr> apart;
+        for (int p : devices[PROW])
+            for (int n : devices[NROW])
+                if (dev(p).gate != dev(n).gate)
+                    apart.push_back(A[p][c] && A[n][c]);
+        split.push_back(bool_var("split_" + std::to_string(c)));
+        add_place(split[c] == any(apart));
     }
+
+    // two contacts side by side on a strip of one track: the gap widens to keep licon.11 to the
+    // gates on both sides, and an outer gap widens the cell
+    std::vector<z3::expr> right_end;
+    for (int r = 0; r < 2; ++r)
+        for (int g = 0; g <= S; ++g) {
+            z3::expr two = bool_var(std::string(r == NROW ? "side_n_" : "side_p_") + std::to_string(g));
+            side[r].push_back(two);
+            z3::expr single = strip[r][g].size() > 1 ? contact[r][g] && !strip[r][g][1] : contact[r][g];
+            add_place(z3::implies(two, single));
+            if (g > 0)
+                add_place(z3::implies(two, at_least(2 * g - 1, dist.side_step)));
+            if (g < S)
+                add_place(z3::implies(two && inside[g], at_least(2 * g, dist.side_step)));
+            if (g > 0) {
+                z3::expr last = g < S ? inside[g - 1] && !inside[g] : inside[g - 1];
+                right_end.push_back(last && two);
+            }
+        }
+    for (int r = 0; r < 2; ++r)
+        for (int c = 1; c + 1 < S; ++c) {
+            z3::expr gap = !occ[r][c] && occ[r][c - 1] && occ[r][c + 1];
+            add_place(z3::implies(gap && (side[r][c] || side[r][c + 1]), pair_at_least(2 * c, 2 * c + 1, dist.gap_break + dist.side_half)));
+            add_place(z3::implies(gap && side[r][c] && side[r][c + 1], pair_at_least(2 * c, 2 * c + 1, dist.gap_break + 2 * dist.side_half)));
+        }
+    wide_left = bool_var("wide_left");
+    wide_right = bool_var("wide_right");
+    add_place(wide_left == (side[NROW][0] || side[PROW][0]));
+    add_place(wide_right == any(right_end));
+}
+
+z3::expr Model::pad_at(int pad, int c, int n) {
+    if (pad == SHARED)
+        return gate_net[c][n] && !split[c];
+    return split[c] && gate_row[pad == SPLIT_N ? NROW : PROW][c][n];
+}
+
+std::vector<int> Model::pad_tracks(int pad) const {
+    if (pad == SHARED)
+        return tpl.pad_tracks;
+    return tpl.split_pad_tracks[pad == SPLIT_N ? NROW : PROW];
+}
+
+int Model::pad_held(int pad) const {
+    if (pad == SPLIT_N)
+        return tpl.split_pad_tracks[NROW][0];
+    if (pad == SPLIT_P)
+        return tpl.split_pad_tracks[PROW][1];
+    return -1;
 }
 
 void Model::build() {

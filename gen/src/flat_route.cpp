@@ -63,6 +63,8 @@ void Model::build_grid() {
                 add_edge(LI1, node(LI1, col, t), node(LI1, col, t + 1));
         } else {
             add_edge(LI1, node(LI1, col, tpl.pad_tracks[0]), node(LI1, col, tpl.pad_tracks[1]));
+            for (int r = 0; r < 2; ++r)
+                add_edge(LI1, node(LI1, col, tpl.split_pad_tracks[r][0]), node(LI1, col, tpl.split_pad_tracks[r][1]));
         }
     }
     for (int col = 0; col + 1 < K; ++col)
@@ -100,6 +102,7 @@ void Model::route() {
         reasons[n].assign(edges.size(), {});
         forced_node[n] = std::vector<z3::expr>(nodes.size(), fls());
         forced_edge[n] = std::vector<z3::expr>(edges.size(), fls());
+        pad_inner[n] = std::vector<z3::expr>(nodes.size(), fls());
     }
 
     // one net a node; an edge's net is its ends' net
@@ -176,6 +179,7 @@ void Model::route() {
             if (row.size() > 1)
                 ends.push_back({strip[r][g].back(), {row.back(), row.back() + (row.back() - row[row.size() - 2])}});
             for (auto &[active, tracks_pair] : ends) {
+                active = active && !side[r][g];
                 auto [end, beyond] = tracks_pair;
                 if (beyond < 0 || beyond >= tracks)
                     continue;
@@ -190,15 +194,51 @@ void Model::route() {
         }
     }
 
-    // gate pads
+    // two diffusion contacts side by side take li1 0.08 past both along their track (li.5), which
+    // reaches over the gate columns beside them, so a node there joins the strip or stays empty
+    for (int r = 0; r < 2; ++r)
+        for (int g = 0; g <= S; ++g) {
+            int col = 2 * g, t = row_tracks(r).front();
+            for (int gate_col : {col - 1, col + 1}) {
+                if (gate_col < 0 || gate_col >= K)
+                    continue;
+                int e = find_edge(node(LI1, col, t), node(LI1, gate_col, t));
+                add_route(z3::implies(side[r][g] && present(node(LI1, gate_col, t)), edge_present(e)));
+                for (int n : routed)
+                    reasons[n][e].push_back(side[r][g] && gap_net[r][g][n]);
+            }
+        }
+
+    // gate pads: a shared pad holds both pad tracks; a split pad holds its outer track, and its li1
+    // covers half of the inner one, so the inner node joins it or stays empty and a gap node beside
+    // it on that track joins it or keeps the li1 pitch
     for (int c = 0; c < S; ++c) {
         int col = 2 * c + 1;
         int a = node(LI1, col, tpl.pad_tracks[0]), b = node(LI1, col, tpl.pad_tracks[1]);
         int e = find_edge(a, b);
         for (int n : routed) {
-            forced_node[n][a] = forced_node[n][a] || gate_net[c][n];
-            forced_node[n][b] = forced_node[n][b] || gate_net[c][n];
-            forced_edge[n][e] = forced_edge[n][e] || gate_net[c][n];
+            z3::expr shared = pad_at(SHARED, c, n);
+            forced_node[n][a] = forced_node[n][a] || shared;
+            forced_node[n][b] = forced_node[n][b] || shared;
+            forced_edge[n][e] = forced_edge[n][e] || shared;
+            if (!set.split_gates)
+                continue;
+            for (int pad : {SPLIT_N, SPLIT_P}) {
+                z3::expr here = pad_at(pad, c, n);
+                auto tracks_of = pad_tracks(pad);
+                int held = pad_held(pad), inner = held == tracks_of[0] ? tracks_of[1] : tracks_of[0];
+                int h = node(LI1, col, held), i = node(LI1, col, inner);
+                forced_node[n][h] = forced_node[n][h] || here;
+                pad_inner[n][i] = pad_inner[n][i] || here;
+                int joint = find_edge(h, i);
+                add_route(z3::implies(here && present(i), UE[n][joint]));
+                reasons[n][joint].push_back(here);
+                for (int gap : {col - 1, col + 1}) {
+                    int beside = node(LI1, gap, inner);
+                    add_route(z3::implies(here && present(beside),
+                                          edge_present(find_edge(beside, i)) || at_least(std::min(col, gap), dist.li1_pitch)));
+                }
+            }
         }
     }
     for (int n : routed) {
@@ -294,6 +334,8 @@ void Model::pins() {
                 int v = node(LI1, col, run.track);
                 if (!z3::eq(forced_node[n][v], fls()))
                     touch.push_back(forced_node[n][v]);
+                if (!z3::eq(pad_inner[n][v], fls()))
+                    touch.push_back(pad_inner[n][v]);
             }
             add_route(z3::implies(run.chosen, any(touch)));
             for (int col = run.col; col < run.col + run.steps; ++col)
@@ -323,8 +365,12 @@ void Model::connect() {
                     continue;
                 std::map<int, z3::expr> where;
                 if (side == Side::GATE) {
-                    for (int c = 0; c < S; ++c)
-                        where.emplace(node(LI1, 2 * c + 1, tpl.pad_tracks[0]), A[d][c]);
+                    int own = pad_held(row_of(d) == NROW ? SPLIT_N : SPLIT_P);
+                    for (int c = 0; c < S; ++c) {
+                        where.emplace(node(LI1, 2 * c + 1, tpl.pad_tracks[0]), A[d][c] && !split[c]);
+                        if (set.split_gates)
+                            where.emplace(node(LI1, 2 * c + 1, own), A[d][c] && split[c]);
+                    }
                 } else {
                     int r = row_of(d);
                     for (int g = 0; g <= S; ++g)

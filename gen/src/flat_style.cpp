@@ -61,38 +61,41 @@ void Model::trunks() {
             return it == trunk.end() ? fls() : it->second;
         };
 
-        // gate pads: along an li1 trunk on a pad track, or by a jog on a pad track to a gap column beside
-        std::vector<z3::expr> direct(S, fls());
-        std::vector<std::vector<z3::expr>> jog_into(S + 1, std::vector<z3::expr>(2, fls()));
+        // gate pads: along an li1 trunk on one of the pad's tracks, or by a jog on one of them to a gap
+        // column beside
+        std::vector<z3::expr> reach(K, fls());
+        std::vector<std::vector<z3::expr>> jog_into(S + 1, std::vector<z3::expr>(tracks, fls()));
         if (nets[n].gates)
-            for (int c = 0; c < S; ++c) {
-                z3::expr pad = gate_net[c][n];
-                z3::expr_vector options(ctx);
-                direct[c] = bool_var(name("direct", n, c));
-                add_route(z3::implies(direct[c], pad && (trunk_on(LI1, tpl.pad_tracks[0]) || trunk_on(LI1, tpl.pad_tracks[1]))));
-                options.push_back(direct[c]);
-                for (int side = 0; side < 2; ++side)
-                    for (int k = 0; k < 2; ++k) {
-                        int g = c + side, tp = tpl.pad_tracks[k];
-                        z3::expr jog = bool_var(name("jog", n, c, 2 * side + k));
-                        add_route(z3::implies(jog, pad));
-                        need_edge(n, find_edge(node(LI1, 2 * c + 1, tp), node(LI1, 2 * g, tp)), jog);
-                        jog_into[g][k] = jog_into[g][k] || jog;
-                        options.push_back(jog);
-                    }
-                add_route(z3::implies(pad, z3::atleast(options, 1)));
-                add_route(z3::atmost(options, 1));
-            }
+            for (int c = 0; c < S; ++c)
+                for (int kind : {SHARED, SPLIT_N, SPLIT_P}) {
+                    if (kind != SHARED && !set.split_gates)
+                        continue;
+                    z3::expr pad = pad_at(kind, c, n);
+                    auto on = pad_tracks(kind);
+                    z3::expr_vector options(ctx);
+                    z3::expr direct = bool_var(name("direct", n, c, kind));
+                    add_route(z3::implies(direct, pad && (trunk_on(LI1, on[0]) || trunk_on(LI1, on[1]))));
+                    options.push_back(direct);
+                    reach[2 * c + 1] = reach[2 * c + 1] || direct;
+                    for (int side = 0; side < 2; ++side)
+                        for (int k = 0; k < 2; ++k) {
+                            int g = c + side, tp = on[k];
+                            z3::expr jog = bool_var(name("jog", n, c, 8 * kind + 2 * side + k));
+                            add_route(z3::implies(jog, pad));
+                            need_edge(n, find_edge(node(LI1, 2 * c + 1, tp), node(LI1, 2 * g, tp)), jog);
+                            jog_into[g][tp] = jog_into[g][tp] || jog;
+                            options.push_back(jog);
+                        }
+                    add_route(z3::implies(pad, z3::atleast(options, 1)));
+                    add_route(z3::atmost(options, 1));
+                }
 
         // risers
-        std::vector<z3::expr> reach(K, fls());
-        for (int c = 0; c < S; ++c)
-            reach[2 * c + 1] = direct[c];
         for (int g = 0; g <= S; ++g) {
             int col = 2 * g;
             z3::expr strip_n = contact[NROW][g] && gap_net[NROW][g][n];
             z3::expr strip_p = contact[PROW][g] && gap_net[PROW][g][n];
-            z3::expr anchor = strip_n || strip_p || jog_into[g][0] || jog_into[g][1];
+            z3::expr anchor = strip_n || strip_p || any(jog_into[g]);
             z3::expr li = bool_var(name("riser_li1", n, g)), m1 = bool_var(name("riser_met1", n, g));
             add_route(z3::implies(anchor, li || m1));
             add_route(z3::implies(li || m1, anchor));
@@ -121,8 +124,9 @@ void Model::trunks() {
                 add_route(z3::implies(m1 && strip_here, z3::atleast(attach, 1)));
                 add_route(z3::atmost(attach, 1));
             }
-            for (int k = 0; k < 2; ++k)
-                tie[tpl.pad_tracks[k]] = tie[tpl.pad_tracks[k]] || (m1 && jog_into[g][k]);
+            for (int t = tpl.met1_low; t <= tpl.met1_high; ++t)
+                if (!z3::eq(jog_into[g][t], fls()))
+                    tie[t] = tie[t] || (m1 && jog_into[g][t]);
 
             // each riser spans its terminals and the trunk's track
             std::vector<z3::expr> point_li(tracks, fls()), point_m1(tracks, fls());
@@ -132,9 +136,8 @@ void Model::trunks() {
                     point_li[t] = point_li[t] || strip_n;
                 if (t == row_tracks(PROW).front())
                     point_li[t] = point_li[t] || strip_p;
-                for (int k = 0; k < 2; ++k)
-                    if (t == tpl.pad_tracks[k])
-                        point_li[t] = point_li[t] || jog_into[g][k];
+                if (!z3::eq(jog_into[g][t], fls()))
+                    point_li[t] = point_li[t] || jog_into[g][t];
             }
             for (int t = tpl.met1_low; t <= tpl.met1_high; ++t)
                 point_m1[t] = tie[t] || at_track[t];

@@ -33,6 +33,11 @@ Settings read_settings(const std::string &path) {
             if (!v)
                 throw InputError(path, line(value), "kit_cell must be text");
             s.kit_cell = *v;
+        } else if (k == "split_gates") {
+            auto v = value.value_exact<bool>();
+            if (!v)
+                throw InputError(path, line(value), "split_gates must be true or false");
+            s.split_gates = *v;
         } else if (k == "rlimit") {
             const auto *table = value.as_table();
             if (!table)

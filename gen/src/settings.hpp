@@ -26,6 +26,7 @@ struct Settings {
     std::string kit_cell;
     std::map<std::string, long> rlimit;   // by stage
     FixedPlacement fixed;                 // sites 0: none
+    bool split_gates = true;              // p and n gates of one column may take different nets
     bool general = false;                 // the general routing model alone, from --routing general
     bool verbose = false;                 // each solver call to stderr, from --verbose
 };

@@ -89,7 +89,13 @@ TEST_CASE("step distances follow the template's rules") {
     CHECK(d.gap_break == 118);
     CHECK(d.li1_pitch == 74);
     CHECK(d.pin_step == 60);
-    CHECK(d.steps == std::vector<long>{49, 51, 53, 54, 58, 59, 60, 69, 74});
+    // two diffusion contacts side by side: 0.185 from the gap centre, 0.45 to the gates beside, and
+    // a break beside one or two such gaps of 0.775 or 0.96, less 0.45
+    CHECK(d.side_half == 37);
+    CHECK(d.side_step == 90);
+    CHECK(d.mcon_side == 98);
+    CHECK(d.mcon_stack == 2);
+    CHECK(d.steps == std::vector<long>{49, 51, 53, 54, 58, 59, 60, 65, 69, 74, 90, 102});
 }
 
 TEST_CASE("width bound and columns by hand") {
@@ -209,11 +215,12 @@ static gird::Subckt cell_netlist(const std::string &folder, const std::string &c
 }
 
 // the least width of the placement and routing model alone, asked without the objectives
-static int least_width(const std::string &folder, const std::string &cell) {
+static int least_width(const std::string &folder, const std::string &cell, bool split_gates = true) {
     auto t = project_template();
     auto sub = cell_netlist(folder, cell, t);
     gird::Settings s;
     s.mode = "flat";
+    s.split_gates = split_gates;
     gird::flat::Model first(sub, s, t, 1);
     first.classify_nets();
     int rows = 0;
@@ -243,8 +250,9 @@ static int hand_sites(const std::string &file, const std::string &table) {
 
 TEST_CASE("the width model alone meets the hand counts") {
     CHECK(least_width(source_dir() + "/cells/gird_inv_2", "gird_inv_2") == hand_sites("tests/cases/inv2_width.toml", ""));
+    // the hand counts keep every column on one gate net
     for (const char *cell : {"gird_case_nand2", "gird_case_oai21", "gird_case_muxcore"})
-        CHECK(least_width(source_dir() + "/tests/cases/gen/" + cell, cell) ==
+        CHECK(least_width(source_dir() + "/tests/cases/gen/" + cell, cell, false) ==
               hand_sites("tests/cases/gen/hand_widths.toml", cell));
 }
 

@@ -4,7 +4,8 @@
 # outer contact centre, 0.245 from a contact centre to a gate centre, and 0.02 more on each gate
 # pitch, which the poly pads hold at 0.51 (see tests/cases/inv2_width.toml for the rules)
 # these are the least widths of the width model alone, which the Catch2 tests ask without the
-# objectives; the objectives can only widen a cell
+# objectives and with split gates kept off (split_gates = false), so that the p and n devices of a
+# column share their gate; the objectives can only widen a cell
 
 # 2 columns: 0.62 + 0.98 + 0.02 = 1.62, more than 3 sites (1.38)
 [gird_case_nand2]

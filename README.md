@@ -64,8 +64,12 @@ met1 over a grid of gate and gap centres by the 16 tracks. Neighbours in a row s
 their facing nets agree. Neighbours of unequal widths share it with a notch, 0.355 um from the wider
 gate (poly.7 plus the margin), which widens that gate pitch to 0.535 um. A row may leave a column
 empty, which breaks its diffusion, and a column empty in both rows may stand between two others,
-where it carries wires only. The distance between neighbouring columns is taken from a fixed
-set of values that the template's rules give (0.245 to 0.37 um), so the whole problem is
+where it carries wires only. Where the p and n devices of a column take different gate nets (a
+transmission gate, an enable pair), the poly is cut between the rows and each device takes its own
+gate contact, below and above the well boundary (split gates, *GIRD template*). A diffusion strip of
+one contact track takes its second contact side by side in a wider gap of the two-contact class. The
+distance between neighbouring columns is taken from a fixed
+set of values that the template's rules give (0.245 to 0.52 um), so the whole problem is
 pseudo-Boolean and z3 solves it in its SAT core (logic `QF_FD`). The left-right mirror is broken by
 holding the first device in the left half, and parallel fingers on the same nets stand in a fixed order.
 
@@ -100,9 +104,13 @@ girdgen optimises three objectives in order, and each is proven before the next 
 2. no li1 or met1 spacing between two nets stands at the kit minimum (stage `margin`),
 3. the least width in sites.
 
-*GIRD template* (Second contacts, Relaxed margin) gives the geometry. An mcon is doubled by a second
-one on the same track in the next gap column (side by side) or two tracks away in the same gap column
-(stacked), joined on li1 and met1, and the stacked pair costs no width. The bound of each objective
+*GIRD template* (Second contacts, Relaxed margin) gives the geometry, and the forms of a second contact
+are the table `[second_contacts]` of `template/gird.toml`, which the contact report reads too. A
+diffusion contact is doubled on the next contact track of a device of 0.59 um or more, or side by side
+in a gap of the two-contact class. A gate contact is doubled on the two pad tracks, except on a split
+gate, whose pads have room for one each. An mcon is doubled by a second one on the same track in the
+next gap column (side by side) or two tracks away in the same gap column (stacked), joined on li1 and
+met1. The stacked forms cost no width. The bound of each objective
 comes from the netlist (every connection doubled, no spacing at the minimum), and each objective is an
 assumption of the z3 problem at that bound, so a layout that meets it proves it without an unsat answer.
 Width is searched upward. The first bound is the width of the larger row with every column at its least
@@ -178,26 +186,32 @@ rlimit on `gird_case_nand2`, `gird_case_aoi21`, `gird_case_oai21`, the two mixed
 judges the kit's rules, which is signoff's work.
 
 `girdcheck contacts` is the contact report. A connection is one connected piece of the overlap of
-diffusion and li1, poly and li1, or li1 and met1 that holds at least one cut. For each, the report gives
-its cuts and whether two cuts fit in it under the enclosures of the template's rules (licon.5a and
-licon.5c, licon.7 on a tap, licon.8 and licon.8a, li.5, m1.4 and m1.5), clear of gates (licon.11), of
-diffusion (licon.14, licon.9) and of other cuts (licon.2, ct.2). It fails on one cut where two fit, and
+diffusion and li1, poly and li1, or li1 and met1 that holds at least one cut. For a connection with one
+cut, the report asks whether a second cut of one of the template's forms fits beside it (the table
+`[second_contacts]`), once the connection's li1, met1 and poly have grown into the free space around
+them. A layer grows inside the cell boundary (FIXED_BBOX) less half its spacing, and stays the kit's
+spacing (li.3, m1.2, poly.2) clear of the shapes of other nets, which the report finds by joining the
+pieces of each layer through their cuts. Poly also stays poly.4 clear of every diffusion, so only a pad
+clear of the gates grows. Diffusion never grows, because that would change a device. Rails, their li1
+and their mcons are template shapes, never grown, and a rail is one connection along the row. The
+second cut keeps the enclosures of the template's rules (licon.5a and licon.5c, licon.7 on a tap,
+licon.8 and licon.8a, li.5, m1.4 and m1.5) and stays clear of gates (licon.11), of diffusion
+(licon.14, licon.9) and of other cuts (licon.2, ct.2). The report fails on one cut where a second
+fits, so a pad drawn tight around one cut fails where the space around it would hold a second, and
 `make test` runs it on every built cell first. `girdcheck margins` counts the spacings of each layer at
 the minimum and relaxed, as *GIRD template* (Relaxed margin) defines them. `tests/test_objectives.py`
-holds girdgen's own counts in `build/gen/CELL.json` to both reports on every library cell and on two
-generated cases. Along x the template holds every other layer at the rule plus the margin, and the test
-finds no spacing at the minimum on any layer.
+holds girdgen's own counts in `build/gen/CELL.json` to both reports on every library cell and on every
+case of `tests/cases/gen` that girdgen draws within its rlimit. Along x the template holds every other
+layer at the rule plus the margin, and the test finds no spacing at the minimum on any layer.
 
 | cell | connections | with two or more cuts | li1 spacings, minimum / relaxed | met1 spacings, minimum / relaxed |
 |---|---:|---:|---|---|
-| `gird_inv_2` | 14 | 14 | 0 / 0 | 0 / 0 |
+| `gird_inv_2` | 13 | 13 | 0 / 0 | 0 / 0 |
 | `gird_tap_1` | 4 | 4 | 0 / 0 | 0 / 0 |
 | `gird_fill_1` | 2 | 0 (one-site rails, two do not fit) | 0 / 0 | 0 / 0 |
 
 (`make contacts margins` on the cells built by `make`.) `reports/contacts-kit.md` sets the same report
-on eight `sky130_fd_sc_hd` cells beside ours. No kit cell has one cut where two fit as drawn, because
-its pads and straps are drawn tight around one cut, but only 8 % (`fa_1`) to 89 % (`inv_2`) of its
-connections hold two cuts, against every connection that can hold two in ours.
+on eight `sky130_fd_sc_hd` cells beside ours, with the free-space test.
 
 The dropped-contact fault (`tests/faults/drop_mcon.sh`, a [[fault]] of `signoff/gird.toml`) deletes
 one of the two rail mcons under the VGND label of the built `gird_tap_1` and rewrites its GDS, and the
