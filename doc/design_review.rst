@@ -243,25 +243,35 @@ findings.
        tight around one cut always passes.
      - high
      - The overlap is grown into free space on li1, met1 and poly pads before the second cut is sought.
-     - Not built yet. The free-space test comes with the contact forms (step 5, pending row
-       ``brief:gen:free_space_test``).
+       A layer grows inside the cell boundary less half its spacing and keeps the kit spacing to the
+       shapes of other nets, which the report finds by joining each layer's pieces through their cuts.
+     - Built (``girdcheck contacts``). ``tests/test_contacts.py``: ``test_room_beside_a_tight_pad``
+       (fails), ``test_room_and_boxed_in`` (the pad boxed in 5 nm closer than the room passes, two
+       pads in both orders), ``test_limit`` and ``test_keep_out`` (each limit 5 nm either side).
+       ``reports/contacts-kit.md`` gives each kit cell's single cuts with room for a second.
    * - DR20
      - Grown into free space, the one-site rails of ``gird_fill_1`` hold a second mcon, so the report
        would fail a cell whose rails are one connection along the row.
      - high
      - Rails, their li1 and their mcons are template shapes that are never grown, and a rail is one
        connection along the row.
-     - The report grows nothing yet, and ``tests/test_contacts.py`` and ``tests/test_objectives.py``
-       hold the fill and tap rows as drawn. The rule comes with the free-space test (step 5).
+     - Built. A connection whose li1 and met1 overlap reaches the bottom or top edge of the cell is a
+       rail, judged as drawn. ``test_fill_rails`` and ``test_rail_edge`` in ``tests/test_contacts.py``,
+       and the fill and tap rows of ``tests/test_objectives.py``.
    * - DR21
      - Growing diffusion widens a device or finds a second contact beside a poly end cap that girdgen
        cannot draw, so xnx2's 0.42 um feedback strips would fail the report.
      - high
-     - Diffusion never grows. The second-contact forms are defined once, in the template, and girdgen
-       and the report count exactly those. Two diffusion contacts side by side get step 5.
-     - Not built yet (step 5, pending rows ``brief:gen:contact_forms_table`` and
-       ``brief:gen:side_by_side``). ``tests/test_objectives.py`` holds girdgen's counts equal to the
-       report's on every library cell and on the NAND2, OAI21 and AOI21 cases as the forms stand now.
+     - Diffusion never grows. The second-contact forms are defined once, in ``[second_contacts]`` of
+       ``template/gird.toml``, and girdgen and the report count exactly those. girdgen draws two
+       diffusion contacts side by side in a gap of the two-contact class, so a strip of one track
+       takes its second contact at a cost in width.
+     - Built. ``test_forms`` and the narrow-strip case of ``tests/test_contacts.py`` (no growth of
+       diffusion, one cut passes). ``tests/test_objectives.py`` holds girdgen's counts equal to the
+       report's on every library cell and every case of ``tests/cases/gen`` that girdgen proves within
+       its rlimit. The two fixed placements of the xnx2 core stay listed misses, because girdgen takes
+       every single mcon of a layout without objective 1 as one with room and the report finds two
+       boxed in (pending row ``brief:gen:counts_fixed_mcon``).
    * - DR22
      - The trunk-and-branch style as first written had no branch from a gate pad and no doubled mcon
        at a trunk, so objective 1 would have been given up, not only width.

@@ -7,97 +7,113 @@ rect -38 544 498 1126
 << pwell >>
 rect 0 0 460 544
 << ndiff >>
-rect 55 269 404 399
+rect 33 269 200 399
+rect 269 269 427 399
 << pdiff >>
-rect 55 689 404 889
+rect 33 689 200 889
+rect 269 689 427 889
 << poly >>
-rect 131 477 185 611
-rect 143 243 173 477
-rect 143 611 173 915
-rect 279 477 333 611
-rect 291 243 321 477
-rect 291 611 321 915
+rect 95 477 149 611
+rect 107 243 137 477
+rect 107 611 137 915
+rect 320 477 374 611
+rect 332 243 362 477
+rect 332 611 362 915
 << scnfet >>
-rect 143 269 173 399
-rect 291 269 321 399
+rect 107 269 137 399
+rect 332 269 362 399
 << scpfet >>
-rect 143 689 173 889
-rect 291 689 321 889
+rect 107 689 137 889
+rect 332 689 362 889
 << ndiffc >>
-rect 67 289 101 323
-rect 67 357 101 391
-rect 215 289 249 323
-rect 215 357 249 391
-rect 358 289 392 323
-rect 358 357 392 391
+rect 45 289 79 323
+rect 45 357 79 391
+rect 154 289 188 323
+rect 154 357 188 391
+rect 281 289 315 323
+rect 281 357 315 391
+rect 381 289 415 323
+rect 381 357 415 391
 << pdiffc >>
-rect 67 697 101 731
-rect 67 765 101 799
-rect 67 833 101 867
-rect 215 697 249 731
-rect 215 765 249 799
-rect 215 833 249 867
-rect 358 697 392 731
-rect 358 765 392 799
-rect 358 833 392 867
+rect 45 697 79 731
+rect 45 765 79 799
+rect 45 833 79 867
+rect 154 697 188 731
+rect 154 765 188 799
+rect 154 833 188 867
+rect 281 697 315 731
+rect 281 765 315 799
+rect 281 833 315 867
+rect 381 697 415 731
+rect 381 765 415 799
+rect 381 833 415 867
 << polycont >>
-rect 141 493 175 527
-rect 141 561 175 595
-rect 289 493 323 527
-rect 289 561 323 595
+rect 105 493 139 527
+rect 105 561 139 595
+rect 330 493 364 527
+rect 330 561 364 595
 << locali >>
 rect 0 -17 460 51
 rect 0 1037 460 1105
-rect 67 51 101 407
-rect 67 493 101 833
-rect 67 833 175 867
-rect 67 867 101 883
-rect 141 477 175 561
-rect 141 561 339 595
-rect 141 595 175 611
-rect 215 153 249 407
-rect 215 493 392 527
-rect 215 681 249 1037
-rect 273 527 339 561
-rect 358 51 392 407
-rect 358 629 392 883
+rect 45 221 79 407
+rect 45 561 415 595
+rect 45 681 79 1037
+rect 105 477 139 493
+rect 105 493 364 527
+rect 105 527 139 561
+rect 105 595 139 611
+rect 154 51 188 407
+rect 154 681 188 697
+rect 154 697 315 731
+rect 154 731 188 833
+rect 154 833 315 867
+rect 154 867 188 883
+rect 281 51 315 407
+rect 281 681 315 697
+rect 281 731 315 833
+rect 281 867 315 883
+rect 330 477 364 493
+rect 330 527 364 561
+rect 330 595 364 611
+rect 381 153 415 407
+rect 381 681 415 1037
 << viali >>
 rect 29 -17 63 17
 rect 29 1071 63 1105
-rect 67 493 101 527
-rect 67 629 101 663
+rect 45 221 79 255
+rect 45 357 79 391
 rect 121 -17 155 17
 rect 121 1071 155 1105
+rect 154 833 188 867
 rect 213 -17 247 17
 rect 213 1071 247 1105
-rect 215 153 249 187
-rect 215 289 249 323
+rect 281 833 315 867
 rect 305 -17 339 17
 rect 305 1071 339 1105
-rect 358 629 392 663
-rect 358 765 392 799
+rect 381 153 415 187
+rect 381 289 415 323
 rect 397 -17 431 17
 rect 397 1071 431 1105
 << metal1 >>
 rect 0 -62 460 62
 rect 0 1026 460 1150
-rect 55 487 113 533
-rect 55 623 113 632
-rect 55 632 404 660
-rect 55 660 113 669
-rect 70 533 98 623
-rect 203 147 261 193
-rect 203 283 261 329
-rect 218 193 246 283
-rect 218 329 246 632
-rect 346 623 404 632
-rect 346 660 404 669
-rect 346 759 404 805
-rect 361 669 389 759
+rect 33 215 91 261
+rect 33 351 91 397
+rect 48 261 76 351
+rect 48 397 76 836
+rect 48 836 412 864
+rect 142 827 200 836
+rect 142 864 200 873
+rect 269 827 327 836
+rect 269 864 327 873
+rect 369 147 427 193
+rect 369 283 427 329
+rect 384 193 412 283
+rect 384 329 412 836
 << labels >>
 flabel locali s 321 509 323 511 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 137 849 139 851 0 FreeSans 200 0 0 0 Y
+flabel locali s 229 713 231 715 0 FreeSans 200 0 0 0 Y
 port 2 nsew signal output
 flabel metal1 s 0 -62 460 62 0 FreeSans 200 0 0 0 VGND
 port 3 nsew ground bidirectional abutment

@@ -206,7 +206,7 @@ layer at the rule plus the margin, and the test finds no spacing at the minimum 
 
 | cell | connections | with two or more cuts | li1 spacings, minimum / relaxed | met1 spacings, minimum / relaxed |
 |---|---:|---:|---|---|
-| `gird_inv_2` | 13 | 13 | 0 / 0 | 0 / 0 |
+| `gird_inv_2` | 15 | 15 | 0 / 0 | 0 / 0 |
 | `gird_tap_1` | 4 | 4 | 0 / 0 | 0 / 0 |
 | `gird_fill_1` | 2 | 0 (one-site rails, two do not fit) | 0 / 0 | 0 / 0 |
 

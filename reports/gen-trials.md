@@ -60,3 +60,13 @@ fingers. A preference among the layouts of the least width for fingers that shar
 diffusion, the p row first, drew the other form, with Y shared between the p fingers and VGND between
 the n fingers. Through `make inv2-kit` it moved tpLH from 51.7 to 51.8 ps, tpHL from 38.6 to 38.4 ps and
 the energy per cycle from 29.65 to 29.50 fJ, so it was not kept.
+
+## gird_inv_2 after the contact forms
+
+With the two-contact gap class and split gates in the model (step 5), z3 returns a different layout of
+`gird_inv_2` at the same 5 sites: each finger on a diffusion of its own, with a column empty in both
+rows between the gates (`mag/gird_inv_2.mag`, described in its notes). The layout of step 4, whose n
+fingers shared Y and whose p fingers shared VPWR, is still one of the 5-site layouts, but girdgen has no
+preference between the two, so the new one was promoted. Through `make inv2-kit` it moved tpLH from 51.7
+to 52.0 ps, tpHL from 38.6 to 38.7 ps and the energy per cycle from 29.65 to 29.93 fJ. A preference for
+shared output diffusion was not tried again.
