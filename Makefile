@@ -23,7 +23,7 @@ $(error PDK_ROOT is not set: export PDK_ROOT as the folder that holds sky130A)
 endif
 endif
 
-.PHONY: all deps girdgen gen views extract sampler test promote signoff contacts margins contacts-kit inv2-kit clean FORCE
+.PHONY: all deps girdgen gen cases views extract sampler test promote signoff contacts margins contacts-kit inv2-kit clean FORCE
 
 all: gen views extract sampler
 
@@ -57,6 +57,17 @@ build/mag/%.mag build/gen/%.json: cells/$$*/$$*.spice cells/$$*/$$*.toml cells/$
 	@mkdir -p build/mag build/gen
 	rm -f build/mag/$*.mag build/gen/$*.json
 	$(GIRDGEN) --template template/gird.toml --cell $* --cells cells --out build/mag --report build/gen
+
+# the generator cases that girdgen proves, for the tests that hold its counts to the contact report
+CASES_UNPROVEN := $(shell sed -n 's/^\(gird_case_[a-z0-9_]*\) = .*/\1/p' tests/cases/gen/unproven.toml)
+CASES := $(filter-out $(CASES_UNPROVEN),$(notdir $(wildcard tests/cases/gen/gird_case_*)))
+
+cases: $(CASES:%=build/cases/gen/%.json)
+
+build/cases/mag/%.mag build/cases/gen/%.json: tests/cases/gen/$$*/$$*.spice tests/cases/gen/$$*/$$*.toml tests/cases/gen/$$*/$$*.v template/gird.toml $(GIRDGEN)
+	@mkdir -p build/cases/mag build/cases/gen
+	rm -f build/cases/mag/$*.mag build/cases/gen/$*.json
+	$(GIRDGEN) --template template/gird.toml --cell $* --cells tests/cases/gen --out build/cases/mag --report build/cases/gen
 
 # gds and lef; magic can exit 0 after a script error, so the outputs are
 # removed first and checked after, and its log is shown only on failure
@@ -96,7 +107,7 @@ build/sampler/sampler.md: build/sampler/final.def block/taps.py template/gird.to
 	$(VENV_PYTHON) block/taps.py --def build/sampler/final.def --mag build/mag \
 	  --template template/gird.toml --tap gird_tap_1 --out $@
 
-test: all build/deps.stamp
+test: all cases build/deps.stamp
 	$(MAKE) contacts
 	$(VENV_PYTHON) -m pytest -c pytest.ini
 

@@ -592,6 +592,11 @@ def load_current(path, model, fixed):
             raise EffortError(f"{path}: {record['cell']}: {kind} does not belong in this run")
         if run["model"] == "general" and record["routing"] not in (None, "general"):
             raise EffortError(f"{path}: {record['cell']}: drawn in the {record['routing']} model in a general run")
+
+        # a width search on settings other than the cell's own is a row of its own
+        settings = Path(record["settings"]).name
+        if not fixed and settings != f"{record['cell']}.toml":
+            record["cell"] = f"{record['cell']} ({settings})"
     return run
 
 

@@ -242,9 +242,12 @@ HAND = tomllib.loads((Path(__file__).parent / "cases/gen/hand_widths.toml").read
 
 
 @pytest.mark.parametrize("case", sorted(HAND))
-def test_hand_width(generate, root, case):
+def test_hand_width(root, case):
     # the hand counts are of the width model alone, which the Catch2 tests hold exactly; the
-    # objectives only add constraints, so they can only widen the cell
-    report = check_written(generate(root / "tests/cases/gen" / case), root)
+    # objectives only add constraints, so they can only widen the cell, drawn here by make cases
+    path = root / "build/cases/gen" / f"{case}.json"
+    if not path.is_file():
+        pytest.fail(f"{case} is not built: run make cases", pytrace=False)
+    report = json.loads(path.read_text())
     assert report["transistors"] == HAND[case]["transistors"]
     assert report["sites"] >= HAND[case]["sites"]

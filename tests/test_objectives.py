@@ -1,5 +1,6 @@
 import json
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,11 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = sorted(path.name for path in ROOT.glob("cells/gird_*"))
 CASES = sorted(path.name for path in (ROOT / "tests/cases/gen").iterdir() if path.is_dir())
 # cases that girdgen does not prove within their rlimit draw no layout to count; they are listed
-# misses, not run, because each spends minutes before it stops
-UNPROVEN = {
-    "gird_case_xnx2core": "not proven within its rlimit (see reports/gen-effort.md); its fixed placements stand in",
-    "gird_case_xor2s": "not proven within its rlimit (see reports/gen-effort.md)",
-}
+# misses, and `make cases` skips them because each spends minutes before it stops
+UNPROVEN = tomllib.loads((ROOT / "tests/cases/gen/unproven.toml").read_text())
 FIXED = sorted(str(path.relative_to(ROOT / "tests/cases/gen")) for path in ROOT.glob("tests/cases/gen/*/placement_*.toml"))
 # girdgen counts every single mcon as one where two fit, which the netlist bound of objective 1 holds
 # at some width; in a fixed placement that misses objective 1 the report finds some of them boxed in
@@ -76,11 +74,12 @@ def test_library_cell_figures_agree(root, girdcheck, tmp_path, cell):
 @pytest.mark.parametrize("case", [
     pytest.param(case, marks=pytest.mark.xfail(run=False, reason=UNPROVEN[case])) if case in UNPROVEN else case
     for case in CASES])
-def test_case_figures_agree(generate, root, girdcheck, tmp_path, case):
-    run = generate(root / "tests/cases/gen" / case)
-    assert run.returncode == 0, run.stderr
-    report = json.loads(run.report.read_text())
-    agree(report, measured(root, girdcheck, tmp_path, run.mag))
+def test_case_figures_agree(root, girdcheck, tmp_path, case):
+    report_path, mag = root / "build/cases/gen" / f"{case}.json", root / "build/cases/mag" / f"{case}.mag"
+    if not report_path.is_file() or not mag.is_file():
+        pytest.fail(f"{case} is not built: run make cases", pytrace=False)
+    report = json.loads(report_path.read_text())
+    agree(report, measured(root, girdcheck, tmp_path, mag))
     reached(report)
 
 
@@ -94,12 +93,13 @@ def test_fixed_placement_figures_agree(generate, root, girdcheck, tmp_path, sett
     agree(json.loads(run.report.read_text()), measured(root, girdcheck, tmp_path, run.mag, gate=False))
 
 
-def test_split_gate_counts(generate, root, girdcheck, tmp_path):
+def test_split_gate_counts(root, girdcheck, tmp_path):
     # the tristate case's enable pair stands in one split column: two gate connections of one cut
     # each, with no room for a second, beside the doubled pad of A
-    run = generate(root / "tests/cases/gen/gird_case_einv")
-    assert run.returncode == 0, run.stderr
-    report = json.loads(run.report.read_text())
+    report_path, mag = root / "build/cases/gen/gird_case_einv.json", root / "build/cases/mag/gird_case_einv.mag"
+    if not report_path.is_file() or not mag.is_file():
+        pytest.fail("gird_case_einv is not built: run make cases", pytrace=False)
+    report = json.loads(report_path.read_text())
     assert report["contacts"]["poly"] == {"connections": 3, "could_take_two": 1, "with_two": 1,
                                           "single_where_two_fit": 0, "single_where_one_fits": 2}
-    assert measured(root, girdcheck, tmp_path, run.mag)["contacts"]["poly"]["single_where_one_fits"] == 2
+    assert measured(root, girdcheck, tmp_path, mag)["contacts"]["poly"]["single_where_one_fits"] == 2

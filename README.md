@@ -11,6 +11,7 @@ writes Magic `.mag`.
 |---|---|
 | `make` | installs missing packages and the Python venv, builds girdgen, generates every cell, writes GDS and LEF, runs the extraction, routes the sampler block and builds everything else that CI builds |
 | `make sampler` | places and routes the sampler block and writes its GDS and tap report under `build/sampler/` |
+| `make cases` | generates the cases of `tests/cases/gen` that girdgen proves (`build/cases`), which pytest counts |
 | `make test` | runs the contact report on every built cell, then pytest, which runs the girdgen Catch2 tests too |
 | `make contacts` | the contact report of `build/mag/*.mag` (`build/check/contacts.json`); fails on one cut where two fit |
 | `make margins` | the margin figures of `build/mag/*.mag` (`build/check/margins.json`) |
@@ -201,7 +202,8 @@ fits, so a pad drawn tight around one cut fails where the space around it would 
 `make test` runs it on every built cell first. `girdcheck margins` counts the spacings of each layer at
 the minimum and relaxed, as *GIRD template* (Relaxed margin) defines them. `tests/test_objectives.py`
 holds girdgen's own counts in `build/gen/CELL.json` to both reports on every library cell and on every
-case of `tests/cases/gen` that girdgen draws within its rlimit. Along x the template holds every other
+case of `tests/cases/gen` that girdgen draws within its rlimit (`make cases`, which skips the cases
+listed in `tests/cases/gen/unproven.toml`). Along x the template holds every other
 layer at the rule plus the margin, and the test finds no spacing at the minimum on any layer.
 
 | cell | connections | with two or more cuts | li1 spacings, minimum / relaxed | met1 spacings, minimum / relaxed |

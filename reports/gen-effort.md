@@ -9,20 +9,22 @@ The headroom of a cell is the least ratio of rlimit given to rlimit used over it
 
 | Cell | Transistors | Outcome | Sites | Placement rlimit used of given | Contacts rlimit used of given | Margin rlimit used of given | General probes used | Widths refuted | Wall (s) | Peak (MB) | Headroom |
 |---|---:|---|---:|---|---|---|---:|---|---:|---:|---:|
-| gird_fill_1 | 0 | fixed layout | 1 |  |  |  |  |  | 0 | 6.3 | no solver stage |
-| gird_tap_1 | 0 | fixed layout | 2 |  |  |  |  |  | 0.01 | 6.3 | no solver stage |
-| gird_case_nand2 | 4 | optimal | 4 | < 0.01 M of 50 M | 0.69 M of 50 M | 0.03 M of 50 M | 0 M |  | 0.2 | 56 | 72.30 |
-| gird_inv_2 | 4 | optimal | 5 | < 0.01 M of 2 M | 0.94 M of 40 M | 0.04 M of 20 M | 3.62 M | 4 general | 0.63 | 93 | 42.67 |
-| gird_case_aoi21 | 6 | optimal | 6 | 0.01 M of 50 M | 3.3 M of 400 M | 0.2 M of 400 M | 2.23 M | 5 general | 1.12 | 139.4 | 121.12 |
-| gird_case_aoi21_mixed | 6 | optimal | 6 | 0.01 M of 50 M | 6.06 M of 120 M | 0.49 M of 450 M | 2.28 M | 5 general | 1.76 | 139.5 | 19.79 |
-| gird_case_muxcore | 6 | optimal | 10 | 0.02 M of 50 M | 73.15 M of 400 M | 95.87 M of 400 M | 17.85 M | 5 placement; 6 general; 7 to 9 style | 28.41 | 294.7 | 4.17 |
-| gird_case_oai21 | 6 | optimal | 6 | 0.01 M of 50 M | 3.2 M of 50 M | 3.04 M of 50 M | 2.28 M | 5 general | 2.39 | 139.2 | 15.62 |
-| gird_case_oai21_mixed | 6 | optimal | 6 | 0.01 M of 50 M | 3.44 M of 50 M | 0.44 M of 50 M | 4.75 M | 5 general | 1.9 | 146.6 | 14.54 |
-| gird_case_xnx2pass | 6 | optimal | 11 | 0.05 M of 50 M | 139.31 M of 400 M | 138.98 M of 400 M | 19.15 M | 5 to 6 placement; 7 general; 8 to 10 style | 54.89 | 295.2 | 2.87 |
-| gird_case_xnx2core | 10 | not proven within 2000000000 at 13 sites |  | 0.2 M of 200 M | 2000 M of 2000 M | 0 M of 2000 M | 15 M | 7 to 9 placement; 10 to 12 style | 439.66 | 446.5 | not proven |
-| gird_case_xor2s | 16 | not proven within 2000000000 at 14 sites |  | 0.44 M of 1000 M | 2000 M of 2000 M | 0 M of 2000 M | 10 M | 11 placement; 12 to 13 style | 432.91 | 693.9 | not proven |
+| gird_fill_1 | 0 | fixed layout | 1 |  |  |  |  |  | 0.01 | 6.1 | no solver stage |
+| gird_tap_1 | 0 | fixed layout | 2 |  |  |  |  |  | 0.01 | 6.2 | no solver stage |
+| gird_case_einv | 4 | optimal | 5 | 0.01 M of 50 M | 0.99 M of 50 M | 1.76 M of 50 M | 1.27 M | 4 general | 0.79 | 105.5 | 28.45 |
+| gird_case_nand2 | 4 | optimal | 4 | 0.01 M of 50 M | 0.7 M of 50 M | 0.07 M of 50 M | 0 M |  | 0.23 | 56.5 | 71.64 |
+| gird_inv_2 | 4 | optimal | 5 | < 0.01 M of 2 M | 0.99 M of 40 M | 0.04 M of 20 M | 7.53 M | 4 general | 1.68 | 95.8 | 40.55 |
+| gird_case_aoi21 | 6 | optimal | 6 | 0.01 M of 50 M | 6.46 M of 400 M | 0.66 M of 400 M | 2.44 M | 5 general | 1.66 | 140.5 | 61.95 |
+| gird_case_aoi21_mixed | 6 | optimal | 9 | 0.02 M of 50 M | 20.29 M of 120 M | 0.64 M of 450 M | 16.62 M | 5 to 8 general | 6.87 | 260.9 | 5.91 |
+| gird_case_muxcore | 6 | optimal | 15 | 0.03 M of 50 M | 64.58 M of 400 M | 252.41 M of 400 M | 40.26 M | 5 placement; 6 to 9 general; 10 to 14 style | 83.23 | 447.4 | **1.58, below 2** |
+| gird_case_muxcore (no_split.toml) | 6 | optimal | 15 | 0.03 M of 50 M | 44.19 M of 400 M | 305.17 M of 400 M | 40.14 M | 5 placement; 6 to 9 general; 10 to 14 style | 80.77 | 441 | **1.31, below 2** |
+| gird_case_oai21 | 6 | optimal | 6 | 0.01 M of 50 M | 3.74 M of 50 M | 0.44 M of 50 M | 2.38 M | 5 general | 1.74 | 140.5 | 13.37 |
+| gird_case_oai21_mixed | 6 | optimal | 9 | 0.02 M of 50 M | 20.86 M of 50 M | 0.37 M of 50 M | 16.53 M | 5 to 8 general | 7.81 | 261 | 2.39 |
+| gird_case_xnx2pass | 6 | optimal | 13 | 0.04 M of 50 M | 33.53 M of 400 M | 230.54 M of 400 M | 31.37 M | 5 placement; 6 to 7 general; 8 to 12 style | 58.13 | 401.1 | **1.73, below 2** |
+| gird_case_xnx2core | 10 | not proven within 2000000000 at 14 sites |  | 0.25 M of 200 M | 2000 M of 2000 M | 0 M of 2000 M | 20 M | 7 to 9 placement; 10 to 13 style | 400.3 | 470.8 | not proven |
+| gird_case_xor2s | 16 | not proven within 2000000000 at 17 sites |  | 0.41 M of 1000 M | 2000 M of 2000 M | 0 M of 2000 M | 30 M | 11 to 16 style | 387.89 | 792.6 | not proven |
 
-Cells that fail the effort check: gird_case_xnx2core, gird_case_xor2s.
+Cells that fail the effort check: gird_case_xnx2core, gird_case_xor2s, gird_case_muxcore, gird_case_muxcore (no_split.toml), gird_case_xnx2pass.
 
 ## Style and general
 
@@ -30,14 +32,16 @@ The rlimit used is the sum of the placement, contacts and margin stages. The sty
 
 | Cell | Transistors | Style sites | Style rlimit used | Style wall (s) | General sites | General rlimit used | General wall (s) |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| gird_case_nand2 | 4 | 4 | 725,026 | 0.2 | 4 | 3,004,659 | 0.79 |
-| gird_inv_2 | 4 | 5 | 977,214 | 0.63 | 5 | 8,021,447 | 1.75 |
-| gird_case_aoi21 | 6 | 6 | 3,514,784 | 1.12 | 6 | 9,712,930 | 2.54 |
-| gird_case_aoi21_mixed | 6 | 6 | 6,561,840 | 1.76 | 6 | 55,462,471 | 25.6 |
-| gird_case_muxcore | 6 | 10 | 169,050,180 | 28.41 |  | not proven within 400000000 at 8 sites | 158.07 |
-| gird_case_oai21 | 6 | 6 | 6,248,394 | 2.39 | 6 | 9,090,506 | 3.1 |
-| gird_case_oai21_mixed | 6 | 6 | 3,883,579 | 1.9 | 6 | 14,967,547 | 3.16 |
-| gird_case_xnx2pass | 6 | 11 | 278,338,830 | 54.89 |  | not proven within 400000000 at 9 sites | 161.33 |
+| gird_case_einv | 4 | 5 | 2,756,833 | 0.79 | not run |  |  |
+| gird_case_nand2 | 4 | 4 | 772,465 | 0.23 | 4 | 3,004,659 | 0.79 |
+| gird_inv_2 | 4 | 5 | 1,026,927 | 1.68 | 5 | 8,021,447 | 1.75 |
+| gird_case_aoi21 | 6 | 6 | 7,129,189 | 1.66 | 6 | 9,712,930 | 2.54 |
+| gird_case_aoi21_mixed | 6 | 9 | 20,938,194 | 6.87 | 6 | 55,462,471 | 25.6 |
+| gird_case_muxcore | 6 | 15 | 317,023,316 | 83.23 |  | not proven within 400000000 at 8 sites | 158.07 |
+| gird_case_muxcore (no_split.toml) | 6 | 15 | 349,388,001 | 80.77 | not run |  |  |
+| gird_case_oai21 | 6 | 6 | 4,195,014 | 1.74 | 6 | 9,090,506 | 3.1 |
+| gird_case_oai21_mixed | 6 | 9 | 21,241,958 | 7.81 | 6 | 14,967,547 | 3.16 |
+| gird_case_xnx2pass | 6 | 13 | 264,111,405 | 58.13 |  | not proven within 400000000 at 9 sites | 161.33 |
 
 ## Fixed placements
 
@@ -58,16 +62,18 @@ The rlimit used is summed over the stages of a cell that have an rlimit of their
 |---:|---|---:|---:|---:|---:|
 | 0 | gird_fill_1 | no solver stage | no solver stage | no solver stage | no solver stage |
 | 0 | gird_tap_1 | no solver stage | no solver stage | no solver stage | no solver stage |
-| 4 | gird_case_nand2 | 9,745,138 | 2,118,746 | 5,436,128 | 725,026 |
-| 4 | gird_inv_2 | 4,248,392 | 1,058,735 | 10,064,490 | 977,214 |
-| 6 | gird_case_aoi21 | not proven within 200000000 | 7,669,494 | 246,951,242 | 3,514,784 |
-| 6 | gird_case_aoi21_mixed | no layout fits in 62 sites | 7,579,935 | 230,633,812 | 6,561,840 |
-| 6 | gird_case_muxcore | not run | not run | not run | 169,050,180 |
-| 6 | gird_case_oai21 | not proven within 200000000 | 7,745,743 | 8,620,321 | 6,248,394 |
-| 6 | gird_case_oai21_mixed | no layout fits in 62 sites | 7,273,110 | 11,388,267 | 3,883,579 |
-| 6 | gird_case_xnx2pass | not run | not run | not run | 278,338,830 |
-| 10 | gird_case_xnx2core | no layout fits in 62 sites | not proven within 200000000 at 10 sites | not proven within 2000000000 at 13 sites | not proven within 2000000000 at 13 sites |
-| 16 | gird_case_xor2s | no layout fits in 62 sites | not proven within 1000000000 at 12 sites | not proven within 2000000000 at 14 sites | not proven within 2000000000 at 14 sites |
+| 4 | gird_case_einv | not run | not run | not run | 2,756,833 |
+| 4 | gird_case_nand2 | 9,745,138 | 2,118,746 | 5,436,128 | 772,465 |
+| 4 | gird_inv_2 | 4,248,392 | 1,058,735 | 10,064,490 | 1,026,927 |
+| 6 | gird_case_aoi21 | not proven within 200000000 | 7,669,494 | 246,951,242 | 7,129,189 |
+| 6 | gird_case_aoi21_mixed | no layout fits in 62 sites | 7,579,935 | 230,633,812 | 20,938,194 |
+| 6 | gird_case_muxcore | not run | not run | not run | 317,023,316 |
+| 6 | gird_case_muxcore (no_split.toml) | not run | not run | not run | 349,388,001 |
+| 6 | gird_case_oai21 | not proven within 200000000 | 7,745,743 | 8,620,321 | 4,195,014 |
+| 6 | gird_case_oai21_mixed | no layout fits in 62 sites | 7,273,110 | 11,388,267 | 21,241,958 |
+| 6 | gird_case_xnx2pass | not run | not run | not run | 264,111,405 |
+| 10 | gird_case_xnx2core | no layout fits in 62 sites | not proven within 200000000 at 10 sites | not proven within 2000000000 at 13 sites | not proven within 2000000000 at 14 sites |
+| 16 | gird_case_xor2s | no layout fits in 62 sites | not proven within 1000000000 at 12 sites | not proven within 2000000000 at 14 sites | not proven within 2000000000 at 17 sites |
 
 ## Levers
 
@@ -117,7 +123,7 @@ The fixed general run gives every stage 2000 M with --rlimit in place of the set
 
 | Run | Command |
 |---|---|
-| style | `python3 scripts/gen_effort.py --girdgen GIRDGEN --model style --jobs 3 --timeout 10800 --json reports/gen-effort-style.json tests/cases/gen/gird_case_xnx2core tests/cases/gen/gird_case_xor2s tests/cases/gen/gird_case_muxcore tests/cases/gen/gird_case_xnx2pass tests/cases/gen/gird_case_aoi21 tests/cases/gen/gird_case_aoi21_mixed tests/cases/gen/gird_case_nand2 tests/cases/gen/gird_case_oai21 tests/cases/gen/gird_case_oai21_mixed cells/gird_inv_2 cells/gird_tap_1 cells/gird_fill_1` |
+| style | `python3 scripts/gen_effort.py --girdgen GIRDGEN --model style --jobs 4 --timeout 10800 --json style.json tests/cases/gen/gird_case_xnx2core tests/cases/gen/gird_case_xor2s tests/cases/gen/gird_case_muxcore tests/cases/gen/gird_case_muxcore:tests/cases/gen/gird_case_muxcore/no_split.toml tests/cases/gen/gird_case_xnx2pass tests/cases/gen/gird_case_aoi21 tests/cases/gen/gird_case_aoi21_mixed tests/cases/gen/gird_case_nand2 tests/cases/gen/gird_case_oai21 tests/cases/gen/gird_case_oai21_mixed tests/cases/gen/gird_case_einv cells/gird_inv_2 cells/gird_tap_1 cells/gird_fill_1` |
 | general | `python3 scripts/gen_effort.py --girdgen GIRDGEN --model general --timeout 7200 --json reports/gen-effort-general.json tests/cases/gen/gird_case_nand2 tests/cases/gen/gird_case_aoi21 tests/cases/gen/gird_case_oai21 tests/cases/gen/gird_case_aoi21_mixed tests/cases/gen/gird_case_oai21_mixed tests/cases/gen/gird_case_xnx2pass tests/cases/gen/gird_case_muxcore cells/gird_inv_2` |
 | fixed style | `python3 scripts/gen_effort.py --girdgen GIRDGEN --model style --timeout 7200 --json reports/gen-effort-fixed-style.json tests/cases/gen/gird_case_xnx2core:tests/cases/gen/gird_case_xnx2core/placement_hand18.toml tests/cases/gen/gird_case_xnx2core:tests/cases/gen/gird_case_xnx2core/placement_found16.toml` |
 | fixed general | `python3 scripts/gen_effort.py --girdgen GIRDGEN --model general --rlimit 2000000000 --jobs 2 --timeout 10800 --json reports/gen-effort-fixed-general.json tests/cases/gen/gird_case_xnx2core:tests/cases/gen/gird_case_xnx2core/placement_hand18.toml tests/cases/gen/gird_case_xnx2core:tests/cases/gen/gird_case_xnx2core/placement_found16.toml` |
