@@ -58,12 +58,17 @@ def reached(report):
     assert report["spacings"]["li1"]["minimum"] == 0 and report["spacings"]["met1"]["minimum"] == 0
 
 
+def built(root, folder, cell, target):
+    """girdgen's report and layout of a cell that make wrote under build/FOLDER."""
+    report, mag = root / folder / "gen" / f"{cell}.json", root / folder / "mag" / f"{cell}.mag"
+    if not report.is_file() or not mag.is_file():
+        pytest.fail(f"{cell} is not built: run make {target}", pytrace=False)
+    return json.loads(report.read_text()), mag
+
+
 @pytest.mark.parametrize("cell", LIBRARY)
 def test_library_cell_figures_agree(root, girdcheck, tmp_path, cell):
-    report_path, mag = root / "build/gen" / f"{cell}.json", root / "build/mag" / f"{cell}.mag"
-    if not report_path.is_file() or not mag.is_file():
-        pytest.fail(f"{cell} is not built: run make gen", pytrace=False)
-    report = json.loads(report_path.read_text())
+    report, mag = built(root, "build", cell, "gen")
     agree(report, measured(root, girdcheck, tmp_path, mag))
     reached(report)
     if report["stages"]:
@@ -75,10 +80,7 @@ def test_library_cell_figures_agree(root, girdcheck, tmp_path, cell):
     pytest.param(case, marks=pytest.mark.xfail(run=False, reason=UNPROVEN[case])) if case in UNPROVEN else case
     for case in CASES])
 def test_case_figures_agree(root, girdcheck, tmp_path, case):
-    report_path, mag = root / "build/cases/gen" / f"{case}.json", root / "build/cases/mag" / f"{case}.mag"
-    if not report_path.is_file() or not mag.is_file():
-        pytest.fail(f"{case} is not built: run make cases", pytrace=False)
-    report = json.loads(report_path.read_text())
+    report, mag = built(root, "build/cases", case, "cases")
     agree(report, measured(root, girdcheck, tmp_path, mag))
     reached(report)
 
@@ -96,10 +98,7 @@ def test_fixed_placement_figures_agree(generate, root, girdcheck, tmp_path, sett
 def test_split_gate_counts(root, girdcheck, tmp_path):
     # the tristate case's enable pair stands in one split column: two gate connections of one cut
     # each, with no room for a second, beside the doubled pad of A
-    report_path, mag = root / "build/cases/gen/gird_case_einv.json", root / "build/cases/mag/gird_case_einv.mag"
-    if not report_path.is_file() or not mag.is_file():
-        pytest.fail("gird_case_einv is not built: run make cases", pytrace=False)
-    report = json.loads(report_path.read_text())
+    report, mag = built(root, "build/cases", "gird_case_einv", "cases")
     assert report["contacts"]["poly"] == {"connections": 3, "could_take_two": 1, "with_two": 1,
                                           "single_where_two_fit": 0, "single_where_one_fits": 2}
     assert measured(root, girdcheck, tmp_path, mag)["contacts"]["poly"]["single_where_one_fits"] == 2
