@@ -174,16 +174,16 @@ merge their wells. A one-site cell (the fill) still meets the minimum well width
      - y = 2.72
      - nsdm below, psdm above, over the full cell width
    * - smallest implant region
-     - 0.46 x 1.02
-     - one site across and the tap's shortest piece, both above nsd.1 (0.38)
+     - 0.46 x 0.38
+     - one site across and the tap's edge strip, at or above nsd.1 (0.38)
 
 The implants are drawn by Magic from the MASKHINTS_NSDM and MASKHINTS_PSDM properties of each ``.mag``.
 They cover the full width of their half, so the implants of abutting cells merge at every edge.
 Implants grown only 0.125 around each diffusion would leave slivers and notches narrower than nsd.1
 (0.38) where two cells meet.
 
-The tap is the exception described under `Tap and fill`_. The fill carries rails and wells only and has
-no implant.
+The tap is the exception described under `Tap and fill`_. The fill carries the same implants as a logic
+cell, so a row's implants run on unbroken across every fill.
 
 Row plan
 ========
@@ -505,33 +505,42 @@ Tap and fill
 ============
 
 Logic cells hold no well ties. ``gird_tap_1`` ties the substrate to VGND and the n-well to VPWR, and
-``gird_fill_1`` (one site) carries the rails and the wells only.
+``gird_fill_1`` (one site) carries the rails, the wells and the logic cells' implants.
 
 The tap is two sites (0.92) wide. In one site the diffusion keep-out leaves 0.46 - 2 x 0.165 = 0.13 of
 diffusion across, under the 0.17 of a contact (licon.1). Two sites leave 0.92 - 2 x 0.165 = 0.59, which
 holds two contacts side by side, 0.20 apart (licon.2 0.17 plus the margin), for each tie. The substrate
-tie's contacts are on track 1 (y = 0.51) and the well tie's on track 14 (y = 4.93).
+tie's contacts are on track 2 (y = 0.85) and the well tie's on track 13 (y = 4.59), one track in from
+their rails.
 
-The tap's implants differ from the logic cells' only around its ties. psdm covers y = 0 to 1.02 around
-the substrate tie and nsdm covers 4.42 to 5.44 around the well tie. Between them the implants follow the
-logic cells (nsdm from 1.02 to 2.72, psdm from 2.72 to 4.42), so they meet a neighbour's implants edge
-to edge. A tap layout whose implants swapped whole halves met the logic cells' implants corner to
-corner at the well line and failed nsdm.1, nsdm.2, psdm.1 and psdm.2 in signoff's drc and abutment
-checks (``signoff run signoff/gird.toml --only drc,lvs,lef,pex,abutment,original`` on example layouts
-drawn on this template).
+The tap's implants follow the logic cells' everywhere but in two islands around its ties. psdm covers
+y = 0.38 to 1.36 around the substrate tie and nsdm covers 4.08 to 5.06 around the well tie, and each
+tie diffusion lies at least 0.125 inside its island. Along both cell edges a strip of 0.38 (nsd.1)
+keeps the logic cells' implant, nsdm at the bottom and psdm at the top, and between the islands the
+implants follow the logic cells (nsdm from 1.36 to 2.72, psdm from 2.72 to 4.08). Every edge of the tap
+therefore meets a neighbour's implant of the same kind, in its own row and across the shared rail.
+
+Two earlier layouts failed signoff's abutment check and are kept here as the reason for this one. A tap
+whose implants swapped whole halves met the logic cells' implants corner to corner at the well line
+(nsdm.1, nsdm.2, psdm.1 and psdm.2). A tap whose islands reached the top and bottom edges, with a fill
+that carried no implant, met a tap in the next row corner to corner when the two stood one tap width
+apart across the shared rail (``signoff run signoff/gird.toml --only drc,lvs,abutment,routed`` with
+gird_xnx2_1 and gird_mux2_1 in the library, psdm.1 and psdm.2 at a VPWR rail).
 
 Tap pitch
 =========
 
 LU.2 and LU.3 keep every n diffusion within 15 of a substrate tie and every p diffusion within 15 of a
 well tie, measured to the tie's contact centre. With taps every P sites along a row, no point is farther
-than P x 0.46 / 2 from a tap centre along x. Along y the farthest diffusion lies 1.485 from its tie's
-contacts, for n (diffusion top 1.995 against the substrate tie at 0.51) and for p (diffusion bottom
-3.445 against the well tie at 4.93) alike. The two contacts of a tie straddle the tap centre, so a
+than P x 0.46 / 2 from a tap centre along x. Along y the farthest diffusion lies 1.145 from its tie's
+contacts, for n (diffusion top 1.995 against the substrate tie at 0.85) and for p (diffusion bottom
+3.445 against the well tie at 4.59) alike. The two contacts of a tie straddle the tap centre, so a
 distant point is nearer to one of them than to the centre, and the centre is the safe reference.
 
-The pitch is the largest whole P with sqrt((P x 0.46 / 2)^2 + 1.485^2) <= 15, which gives
-P <= sqrt(15^2 - 1.485^2) / 0.23 = 64.9.
+The pitch was derived with the ties on tracks 1 and 14, 1.485 from the farthest diffusion, as the
+largest whole P with sqrt((P x 0.46 / 2)^2 + 1.485^2) <= 15, which gives P = 64. With the ties one
+track further in, 65 sites would also meet LU.2 and LU.3. The pitch stays at 64 so that the cell width
+limit and the routed blocks keep their figures.
 
 .. list-table::
    :header-rows: 1
@@ -543,12 +552,12 @@ P <= sqrt(15^2 - 1.485^2) / 0.23 = 64.9.
      - against 15
    * - 64
      - 14.72
-     - 14.79
+     - 14.76
      - met
    * - 65
      - 14.95
-     - 15.02
-     - exceeded
+     - 14.99
+     - met, not used
 
 The tap pitch is 64 sites, 29.44 um, between tap centres. The routed sampler block uses it to place
 ``gird_tap_1`` along every row, and the taps nearest the ends of a row must stand within half the pitch

@@ -30,4 +30,6 @@ string GENERATOR girdgen --template template/gird.toml --cell gird_fill_1
 string LEFclass CORE SPACER
 string LEFsite gird
 string LEFsymmetry X Y
+string MASKHINTS_NSDM 0 0 92 544
+string MASKHINTS_PSDM 0 544 92 1088
 << end >>

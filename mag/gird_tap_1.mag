@@ -5,20 +5,20 @@ timestamp 0
 << nwell >>
 rect -38 544 222 1126
 << psubdiff >>
-rect 38 61 146 143
+rect 38 129 146 211
 << nsubdiff >>
-rect 38 945 146 1027
+rect 38 877 146 959
 << psubdiffcont >>
-rect 38 85 72 119
-rect 112 85 146 119
+rect 38 153 72 187
+rect 112 153 146 187
 << nsubdiffcont >>
-rect 38 969 72 1003
-rect 112 969 146 1003
+rect 38 901 72 935
+rect 112 901 146 935
 << locali >>
 rect 0 -17 184 51
 rect 0 1037 184 1105
-rect 23 51 161 135
-rect 23 953 161 1037
+rect 23 51 161 203
+rect 23 885 161 1037
 << viali >>
 rect 29 -17 63 17
 rect 29 1071 63 1105
@@ -38,6 +38,6 @@ string GENERATOR girdgen --template template/gird.toml --cell gird_tap_1
 string LEFclass CORE WELLTAP
 string LEFsite gird
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 204 184 544 0 884 184 1088
-string MASKHINTS_PSDM 0 0 184 204 0 544 184 884
+string MASKHINTS_NSDM 0 0 184 76 0 272 184 544 0 816 184 1012
+string MASKHINTS_PSDM 0 76 184 272 0 544 184 816 0 1012 184 1088
 << end >>

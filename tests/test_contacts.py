@@ -169,13 +169,13 @@ def test_bad_input_among_good(root, girdcheck, tmp_path, extra):
 
 def test_tap_hand_count(root, girdcheck, tmp_path):
     # gird_tap_1: each tie is one diffusion to li1 connection with two contacts 0.37 apart on
-    # track 1 or 14, and each rail is one li1 to met1 connection with an mcon in each site
+    # track 2 or 13, and each rail is one li1 to met1 connection with an mcon in each site
     out = tmp_path / "contacts.json"
     run = contacts(root, girdcheck, Path("mag/gird_tap_1.mag"), extra=("--json", out))
     assert run.returncode == 0, run.stdout + run.stderr
     assert rows(run) == [
-        ("diff", (0.275, 0.51), 2, "side", "two or more"),
-        ("diff", (0.275, 4.93), 2, "side", "two or more"),
+        ("diff", (0.275, 0.85), 2, "side", "two or more"),
+        ("diff", (0.275, 4.59), 2, "side", "two or more"),
         ("mcon", (0.23, 0.0), 2, "side", "two or more"),
         ("mcon", (0.23, 5.44), 2, "side", "two or more"),
     ]

@@ -98,7 +98,8 @@ CellResult generate_fixed(const Subckt &s, const Settings &settings, const Templ
 
     if (settings.mode == "fill") {
         check_ports(s, {"VGND", "VNB", "VPB", "VPWR"});
-        draw_frame(l, t, s, false);
+        // the logic cells' implants, so that a row's implant runs on across every fill
+        draw_frame(l, t, s, true);
         l.properties.push_back({"LEFclass", "CORE SPACER"});
     } else {
         check_ports(s, {"VGND", "VPWR"});
@@ -118,7 +119,9 @@ CellResult generate_fixed(const Subckt &s, const Settings &settings, const Templ
         long li_keep = t.rule("li.3") / 2 + t.margin;
 
         struct Tie { int track; const char *diff, *cont; };
-        for (const Tie &tie : {Tie{t.li1_low, "psubdiff", "psubdiffcont"}, Tie{t.li1_high, "nsubdiff", "nsubdiffcont"}}) {
+        // each tie stands one track in from its rail, so that its implant clears the edge strip
+        int substrate = t.li1_low + 1, well = t.li1_high - 1;
+        for (const Tie &tie : {Tie{substrate, "psubdiff", "psubdiffcont"}, Tie{well, "nsubdiff", "nsubdiffcont"}}) {
             long y = t.track_y(tie.track);
             for (int i = 0; i < count; ++i)
                 l.add(tie.cont, centred(first + pitch * i, y, cut, cut));
@@ -130,18 +133,25 @@ CellResult generate_fixed(const Subckt &s, const Settings &settings, const Templ
             else
                 r.figures.diff.single_where_one_fits++;
             long ext = t.rule("li.5");
-            if (tie.track == t.li1_low)
+            if (tie.track == substrate)
                 l.add("locali", {li_keep, t.rail_li1_top, l.width - li_keep, y + cut + ext});
             else
                 l.add("locali", {li_keep, y - cut - ext, l.width - li_keep, l.height - t.rail_li1_top});
         }
 
-        // implants: p+ only around the substrate tie and n+ only around the well tie
-        std::string w = std::to_string(l.width), h = std::to_string(l.height), b = std::to_string(t.well_boundary);
-        long low = t.track_y(t.li1_low + 1) + t.track_pitch / 2;
+        // implants: p+ around the substrate tie and n+ around the well tie, each an island that keeps a
+        // strip of the logic cells' implant, nsd.1 wide, along the cell edge, so that taps in neighbouring
+        // rows never meet corner to corner whatever their offset
+        auto text = [](long v) { return std::to_string(v); };
+        std::string w = text(l.width), b = text(t.well_boundary);
+        long edge = t.rule("nsd.1");
+        long low = t.track_y(substrate + 1) + t.track_pitch / 2;
         long high = t.height - low;
-        l.properties.push_back({"MASKHINTS_PSDM", "0 0 " + w + " " + std::to_string(low) + " 0 " + b + " " + w + " " + std::to_string(high)});
-        l.properties.push_back({"MASKHINTS_NSDM", "0 " + std::to_string(low) + " " + w + " " + b + " 0 " + std::to_string(high) + " " + w + " " + h});
+        std::string top = text(t.height - edge), h = text(t.height);
+        l.properties.push_back({"MASKHINTS_PSDM", "0 " + text(edge) + " " + w + " " + text(low) + " 0 " + b + " " + w + " " +
+                                                      text(high) + " 0 " + top + " " + w + " " + h});
+        l.properties.push_back({"MASKHINTS_NSDM", "0 0 " + w + " " + text(edge) + " 0 " + text(low) + " " + w + " " + b +
+                                                      " 0 " + text(high) + " " + w + " " + top});
     }
     count_rails(r.figures.mcon, t, l.width);
     l.properties.push_back({"LEFsite", t.site});
