@@ -5,6 +5,7 @@ SHELL := /bin/bash
 
 NPROC := $(shell nproc)
 CELLS := $(sort $(patsubst cells/%/,%,$(wildcard cells/gird_*/)))
+MODULES := $(sort $(patsubst modules/%/,%,$(wildcard modules/gird_*/)))
 
 GIRDGEN := build/girdgen/girdgen
 GIRDCHECK := build/girdgen/girdcheck
@@ -23,9 +24,9 @@ $(error PDK_ROOT is not set: export PDK_ROOT as the folder that holds sky130A)
 endif
 endif
 
-.PHONY: all deps girdgen gen cases views extract sampler test promote signoff contacts margins contacts-kit inv2-kit clean FORCE
+.PHONY: all deps girdgen gen modules cases views extract sampler test promote signoff contacts margins contacts-kit inv2-kit clean FORCE
 
-all: gen views extract sampler
+all: gen modules views extract sampler
 
 deps: build/deps.stamp
 
@@ -57,6 +58,14 @@ build/mag/%.mag build/gen/%.json: cells/$$*/$$*.spice cells/$$*/$$*.toml cells/$
 	@mkdir -p build/mag build/gen
 	rm -f build/mag/$*.mag build/gen/$*.json
 	$(GIRDGEN) --template template/gird.toml --cell $* --cells cells --out build/mag --report build/gen
+
+# inner modules of the composed cells, never library cells
+modules: $(MODULES:%=build/modules/gen/%.json)
+
+build/modules/mag/%.mag build/modules/gen/%.json: modules/$$*/$$*.spice modules/$$*/$$*.toml modules/$$*/$$*.v template/gird.toml $(GIRDGEN)
+	@mkdir -p build/modules/mag build/modules/gen
+	rm -f build/modules/mag/$*.mag build/modules/gen/$*.json
+	$(GIRDGEN) --template template/gird.toml --cell $* --cells modules --out build/modules/mag --report build/modules/gen
 
 # the generator cases that girdgen proves, for the tests that hold its counts to the contact report
 CASES_UNPROVEN := $(shell sed -n 's/^\(gird_case_[a-z0-9_]*\) = .*/\1/p' tests/cases/gen/unproven.toml)

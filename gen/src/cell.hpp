@@ -57,6 +57,8 @@ struct CellResult {
     std::vector<WidthReport> widths;
     std::string routing;   // the model that drew the layout
     bool fixed = false;    // a fixed placement, routed at its own width
+    int free_met1_low = -1;   // lowest track of the free met1 band, -1 for none
+    int free_met1_tracks = 0;
     Figures figures;
 };
 

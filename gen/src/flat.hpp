@@ -134,6 +134,7 @@ public:
     std::map<int, std::vector<z3::expr>> pad_inner;     // net -> node: the inner node of the net's split pad
     std::map<int, std::vector<Run>> runs;
     std::vector<Pair> pairs;
+    std::map<int, z3::expr> band;                       // lowest track of the free met1 band, if the settings ask for one
     std::map<int, std::vector<std::vector<z3::expr>>> reasons;   // net -> edge -> what may put the edge in use
 
     // objectives: two contacts on every connection that can take them, and no spacing at the

@@ -1,5 +1,6 @@
 #include <algorithm>
 
+#include "error.hpp"
 #include "flat.hpp"
 
 namespace gird::flat {
@@ -115,6 +116,26 @@ void Model::route() {
     for (int n : routed)
         for (int e = 0; e < (int)edges.size(); ++e)
             add_route(z3::implies(UE[n][e], UN[n][edges[e].a] && UN[n][edges[e].b]));
+
+    // a band of met1 tracks that no net of the cell uses, for wires that pass over it
+    int free = set.free_met1_tracks;
+    if (free > 0) {
+        std::vector<z3::expr> starts;
+        for (int low = tpl.met1_low; low + free - 1 <= tpl.met1_high; ++low) {
+            z3::expr start = bool_var("band_" + std::to_string(low));
+            band.emplace(low, start);
+            starts.push_back(start);
+            for (int v = 0; v < (int)nodes.size(); ++v)
+                if (nodes[v].layer == MET1 && nodes[v].track >= low && nodes[v].track < low + free)
+                    for (int n : routed)
+                        add_route(z3::implies(start, !UN[n][v]));
+        }
+        if (starts.empty())
+            throw InputError(set.path, set.free_met1_line, "free_met1_tracks asks for " + std::to_string(free) +
+                                                               " tracks, more than the template's " +
+                                                               std::to_string(tpl.met1_high - tpl.met1_low + 1) + " met1 tracks");
+        add_route(any(starts));
+    }
 
     // rails
     for (int col = 0; col < K; col += 2) {

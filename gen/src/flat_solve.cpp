@@ -89,6 +89,11 @@ void draw_checked(flat::Model &model, const z3::model &found, const z3::expr &go
         throw SolveError("margin", "z3 returned a layout that breaks " + std::to_string(broken) + " constraints");
     result.layout = model.draw(found, sites);
     result.figures = model.figures;
+    for (const auto &[low, start] : model.band)
+        if (result.free_met1_low < 0 && flat::truth(found, start)) {
+            result.free_met1_low = low;
+            result.free_met1_tracks = model.set.free_met1_tracks;
+        }
     const Figures &f = result.figures;
     if (objectives && (f.poly.single_where_two_fit || f.mcon.single_where_two_fit || f.li1_minimum || f.met1_minimum))
         throw SolveError("margin", "the drawn layout misses an objective that its model meets");
@@ -155,6 +160,17 @@ CellResult route_fixed(const Subckt &s, const Settings &settings, const Template
     if (!drawn)
         throw SolveError("route", "the fixed placement has no route in " + std::to_string(fixed.sites) + " sites");
     result.widths.push_back({fixed.sites, "layout", result.routing});
+
+    // the objectives' values are those of the layout drawn
+    const Figures &f = result.figures;
+    for (auto &stage : result.stages) {
+        if (stage.result != "routed")
+            continue;
+        if (stage.name == "contacts")
+            stage.value = f.diff.with_two + f.poly.with_two + f.mcon.with_two;
+        if (stage.name == "margin")
+            stage.value = f.li1_minimum + f.met1_minimum;
+    }
     return result;
 }
 

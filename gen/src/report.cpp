@@ -92,6 +92,10 @@ std::string report_json(const CellResult &r, const Template &t, const Settings &
     } else {
         o << "  \"kit_sites\": null,\n  \"kit_area_um2\": null,\n";
     }
+    if (r.free_met1_low >= 0)
+        o << "  \"free_met1_tracks\": [" << r.free_met1_low << ", " << r.free_met1_low + r.free_met1_tracks - 1 << "],\n";
+    else
+        o << "  \"free_met1_tracks\": null,\n";
     const Figures &f = r.figures;
     auto kind = [&](const char *name, const ContactCount &c, bool last) {
         o << "    " << quote(name) << ": {\"connections\": " << c.connections

@@ -38,6 +38,12 @@ Settings read_settings(const std::string &path) {
             if (!v)
                 throw InputError(path, line(value), "split_gates must be true or false");
             s.split_gates = *v;
+        } else if (k == "free_met1_tracks") {
+            auto v = value.value_exact<int64_t>();
+            if (!v || *v < 0 || *v > 1000)
+                throw InputError(path, line(value), "free_met1_tracks must be a whole number of tracks");
+            s.free_met1_tracks = (int)*v;
+            s.free_met1_line = line(value);
         } else if (k == "rlimit") {
             const auto *table = value.as_table();
             if (!table)

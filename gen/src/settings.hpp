@@ -27,6 +27,8 @@ struct Settings {
     std::map<std::string, long> rlimit;   // by stage
     FixedPlacement fixed;                 // sites 0: none
     bool split_gates = true;              // p and n gates of one column may take different nets
+    int free_met1_tracks = 0;             // a band of this many met1 tracks left free across the cell
+    int free_met1_line = 0;
     bool general = false;                 // the general routing model alone, from --routing general
     bool verbose = false;                 // each solver call to stderr, from --verbose
 };
