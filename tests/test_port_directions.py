@@ -3,6 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import pytest
+
 CELL = "gird_ptpass_1"
 CASE = Path("tests/cases/port_directions") / CELL
 MAG_CLASS = {"A": "input", "S": "input", "Y": "output", "VGND": "bidirectional",
@@ -64,3 +66,18 @@ def test_pass_gate_input(generate, root, tmp_path):
     assert lef.is_file(), views.stdout + views.stderr
     assert (work / "build/gds" / f"{CELL}.gds").is_file(), views.stdout + views.stderr
     assert lef_directions(lef.read_text()) == LEF_DIRECTION
+
+
+# every input of the pass-device cells touches diffusion, and each must still be an INPUT
+@pytest.mark.parametrize("cell, inputs, outputs", [("gird_xnx2_1", ["A", "B"], ["X", "XN"]),
+                                                   ("gird_mux2_1", ["A0", "A1", "S"], ["Y"])])
+def test_library_pass_inputs(root, cell, inputs, outputs):
+    lef = root / "build/lef" / f"{cell}.lef"
+    if not lef.is_file():
+        pytest.fail(f"{lef} is missing: run make views", pytrace=False)
+    spice = (root / "cells" / cell / f"{cell}.spice").read_text()
+    diffusion = {word for line in spice.splitlines() if line.startswith("X") for word in (line.split()[1], line.split()[3])}
+    assert set(inputs) & diffusion
+    supplies = {"VGND": "INOUT", "VNB": "INOUT", "VPB": "INOUT", "VPWR": "INOUT"}
+    expected = {**{pin: "INPUT" for pin in inputs}, **{pin: "OUTPUT" for pin in outputs}, **supplies}
+    assert lef_directions(lef.read_text()) == expected
