@@ -24,7 +24,7 @@ $(error PDK_ROOT is not set: export PDK_ROOT as the folder that holds sky130A)
 endif
 endif
 
-.PHONY: all deps girdgen gen modules cases views extract sampler test promote signoff contacts margins contacts-kit inv2-kit clean FORCE
+.PHONY: all deps girdgen gen modules cases views extract sampler test promote signoff contacts margins contacts-kit inv2-kit xnx2-sizing mux-chain clean FORCE
 
 all: gen modules views extract sampler
 
@@ -136,6 +136,12 @@ contacts-kit: | build/deps.stamp
 # gird_inv_2 as extracted against the kit's inv_2 schematic, tt, 5 fF on Y
 inv2-kit: extract
 	python3 bench/inv2_kit/run.py --out build/inv2_kit
+
+xnx2-sizing:
+	python3 bench/xnx2_sizing/run.py --corner ss
+
+mux-chain: extract
+	python3 bench/mux_chain/run.py
 
 promote: all
 	mkdir -p mag lef
