@@ -70,6 +70,14 @@ judged at the end of each phase against the value that it should hold there. `hi
 `low_max_frac` are held by the rows `xnx2_swing_high` (at least 0.9) and `xnx2_swing_low` (at most 0.1),
 and `nxn_ab11_frac` gives NXN at the first A = B = 1 phase.
 
+| corner | high_min_frac | low_max_frac | nxn_ab11_frac |
+|---|---:|---:|---:|
+| tt | 0.999994 | 2.0e-06 | 1 |
+| ss | 0.999992 | 6.5e-06 | 1 |
+
+These are from `signoff run signoff/gird.toml` on the cell as committed (`build/signoff/gird/spec/values.csv`
+and the bench's run logs).
+
 Without its feedback pair (`tests/faults/xnx2_no_feedback.patch`) the cell still matches its schematic,
 and only the swing rows fail. At A = B = 1, NXN then stands a threshold below VDD, and
 `bench/xnx2_hand/run.py` compares that level with one pass nfet of 0.65 um charging the node's extracted
