@@ -56,7 +56,11 @@ Findings
      - The dropped-contact fault (``tests/faults/drop_mcon.tcl``) finds the VGND label of the built
        ``gird_tap_1``, deletes one of the two mcons under it and remakes that cell's GDS alone. signoff's
        faults check runs it on every signoff run and the contact report catches it. The feedback
-       faults come with xnx2 (step 6) and the CIN and X1 swap with the cmp42 vector bench (step 8).
+       faults ``xnx2_no_feedback_high`` and ``xnx2_no_feedback_low`` apply
+       ``tests/faults/xnx2_no_feedback.patch`` to the schematic and the fixed placement and remake the
+       xnx2 GDS and LEF alone. ``signoff run signoff/gird.toml`` catches them by
+       ``spec:xnx2_swing_high`` (-0.097 at ss) and ``spec:xnx2_swing_low`` (1.118 at tt). The CIN and X1
+       swap comes with the cmp42 vector bench (step 8).
    * - DR5
      - The first routed block leaves one-site gaps whose n-wells break the well spacing, and ORFS needs
        Liberty, a buffer and a tie cell, which arrive much later.
@@ -117,7 +121,8 @@ Findings
        a girdgen constraint with a Catch2 case. The area beside the kit cell in
        ``build/gen/CELL.json``, and the contact counts beside eight kit cells in
        ``reports/contacts-kit.md``. signoff's drc on every cell. Two contacts side by side on a
-       diffusion narrower than 0.59 are not drawn yet (``brief:gen:side_by_side``).
+       diffusion narrower than 0.59 are drawn since step 5. ``gird_xnx2_1``, ``gird_mux2_1`` and the
+       mux core module size every device to 0.65 or more, and their notes give the reason.
    * - DR10
      - Abutment of every pair of row cells in every flip passes signoff's 500 junctions at about 11 row
        cells, so CI could not check what a release run checks.
@@ -153,8 +158,12 @@ issues (DR12), and a measurement of girdgen on static cells (DR13) added these f
      - ``gird_mux2_1`` drives Y, and the ``gird_cmp42`` cells drive C and COUT, through two inverters
        inside the cell. The bare mux is kept only as an inner module. Until these cells exist the rule
        stands in the reason of their pending row, and it goes into each cell's notes when it is drawn.
-     - Not built yet. The case stands on the pending list as ``brief:review:mux_output_buffers``
-       (steps 6 and 7), with the bench of four chained mux2 cells in step 6.
+     - ``gird_mux2_1`` restores Y through two inverters, and the bare core is the module
+       ``modules/gird_mux2core``. ``bench/mux_chain/run.py`` (``make mux-chain``) puts four extracted
+       ``gird_mux2_1`` in series at tt: the chain takes 1.079 (fall) and 1.061 (rise) times four single
+       stages, and the same bench with the bare core in the mux's place 1.615 and 2.417 times.
+       ``tests/test_mux_chain.py`` holds the first within 15% and the second beyond it. The compressor
+       outputs C and COUT stay on ``brief:review:mux_output_buffers`` (steps 7 and 11).
    * - DR13
      - Six-transistor static cells with mixed widths used 200 million rlimit without a width proof, and
        a row full of devices of unequal widths had no placement at all.
@@ -175,7 +184,9 @@ issues (DR12), and a measurement of girdgen on static cells (DR13) added these f
      - high
      - Directions come from the cell's Verilog model, and a port without one is bad input.
      - ``tests/test_port_directions.py`` draws a transmission gate whose input A reaches diffusion only
-       and finds A an input in the ``.mag`` and in the LEF. Catch2 cases in ``gen/tests`` and the
+       and finds A an input in the ``.mag`` and in the LEF. ``test_library_pass_inputs`` finds A and B
+       of ``gird_xnx2_1`` and A0, A1 and S of ``gird_mux2_1`` as INPUT in their built LEF, each cell with
+       an input on diffusion. Catch2 cases in ``gen/tests`` and the
        ``no_verilog`` and ``undeclared_port`` cases of ``tests/test_girdgen.py`` cover a missing or
        incomplete model.
    * - DR15
@@ -195,8 +206,12 @@ issues (DR12), and a measurement of girdgen on static cells (DR13) added these f
      - high
      - Nodes are binned by the value they should hold. The A = B = 1 level is a figure of its own,
        compared with a transient of one pass nfet charging the extracted node.
-     - Not built yet. The swing bench and its hand check come with xnx2 in step 6 (pending row
-       ``brief:bench:xnx2_swing``).
+     - ``benches/xnx2_swing.sp`` (signoff's bench ``xnx2_swing``) bins NX and NXN by the value of A
+       xor B in each phase. ``tests/test_xnx2_swing.py`` runs it on stubs: a node held low in every
+       phase counts as a failed high, and the least high and greatest low are found in either order.
+       Without the feedback pair the A = B = 1 level of NXN stands at 0.635 of VDD at tt and 0.601 at
+       ss, within 1 and 2.5% of one pass nfet charging the node's extracted 1.95 fF for the same 5 ns
+       (``bench/xnx2_hand/run.py``, held within 10% by ``tests/test_fault_xnx2.py``).
    * - DR17
      - A compressor of 50 to 60 transistors needs 41 to 47 sites, beyond the 40-site cell limit, and
        modules with met1 on every track leave nets between modules no track to cross them.
@@ -204,8 +219,11 @@ issues (DR12), and a measurement of girdgen on static cells (DR13) added these f
      - The cell limit is the tap pitch less the tap sites (62). Each module's flat solve keeps three
        met1 tracks free, and a four-module composition is benchmarked before the first composed cell.
      - ``template/gird.toml`` sets the 62-site limit, and ``tests/test_girdgen.py`` draws a tap of 62
-       sites and refuses one of 63, and refuses a flat cell of 55 columns, whose bound is 63 sites. The composition benchmark is not built yet and comes with composed
-       mode (step 7).
+       sites and refuses one of 63, and refuses a flat cell of 55 columns, whose bound is 63 sites.
+       ``free_met1_tracks`` in a module's settings keeps a band of met1 tracks free. The mux core module
+       keeps tracks 11 to 13 free at its proven 10 sites, which ``tests/test_modules.py`` checks against
+       every metal1 shape of the built layout. The composition benchmark comes with composed mode
+       (step 7).
 
 Third round
 ===========

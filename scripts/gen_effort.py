@@ -928,7 +928,11 @@ def markdown(style, general, fixed, history, levers, sources):
     failing = [record["cell"] for record in style["cells"] if judge(record)[1]]
     verdict = ("Every cell is proven in the style and keeps the least headroom." if not failing else
                f"Cells that fail the effort check: {', '.join(failing)}.")
-    placements = sorted({Path(record["settings"]).parent.name for _, run in fixed for record in run["cells"]})
+    placed = {}
+    for _, run in fixed:
+        placed.setdefault(run["model"], set()).update(Path(record["settings"]).parent.name for record in run["cells"])
+    placements = "; ".join(f"{'the style' if model == 'style' else 'the general model'} routes those of "
+                           f"{', '.join(sorted(names))}" for model, names in sorted(placed.items(), reverse=True))
     histories = [name.capitalize() for name in history]
 
     lever_text, lever_commands = lever_section(levers) if levers else ([], [])
@@ -943,8 +947,7 @@ def markdown(style, general, fixed, history, levers, sources):
         "",
         "The style run draws every cell with girdgen as it is, in the routing style with general probes, and "
         "the general run draws the cases of up to 6 transistors with the general routing model alone "
-        f"(`--routing general`). The fixed placements of {', '.join(placements) or 'no cell'} are routed in both "
-        "models. z3 runs on one thread with fixed seeds, so the rlimit counts repeat for the same build of "
+        f"(`--routing general`). Of the fixed placements, {placements or 'none is routed'}. z3 runs on one thread with fixed seeds, so the rlimit counts repeat for the same build of "
         "girdgen and z3, while wall time and peak resident memory come from /usr/bin/time -v and depend on the "
         "machine's load.",
         "",

@@ -1,5 +1,6 @@
-# a placement of the core at 16 sites that admits objectives 1 and 2, taken from a layout that
-# girdgen drew in the style at 16 sites with objective 1 and held fixed here
+# a placement of the core at 16 sites, taken from a layout that girdgen drew in the style at 16 sites
+# with objective 1 before the contact forms and held fixed here; with the side-by-side contacts of the
+# contact forms the style refutes objective 1 on it
 mode = "flat"
 
 [rlimit]

@@ -70,3 +70,36 @@ fingers shared Y and whose p fingers shared VPWR, is still one of the 5-site lay
 preference between the two, so the new one was promoted. Through `make inv2-kit` it moved tpLH from 51.7
 to 52.0 ps, tpHL from 38.6 to 38.7 ps and the energy per cycle from 29.65 to 29.93 fJ. A preference for
 shared output diffusion was not tried again.
+
+## Width searches of gird_xnx2_1 and gird_mux2_1
+
+Both cells are drawn from placements held fixed in their settings, because no width search finished.
+Each width below was asked in the routing style with objectives 1 and 2 at their bounds, by a driver
+outside the repository that builds girdgen's model of one width from the library at commit 16fd50d and
+asks it once (one z3 thread, fixed seeds). The driver was not kept, so these figures are the record of
+those runs. The search of `gird_mux2_1` was girdgen's own, on the cell's spice with the settings of a
+width search (`placement` 200 M, `contacts` and `margin` 3000 M, `general` 20 M), and gave up at 12 sites
+with exit status 3.
+
+| cell | sites | answer | rlimit | wall | peak |
+|---|---:|---|---:|---:|---:|
+| `gird_xnx2_1` | 12 | unsat | 662 M | 2 min 49 s | |
+| `gird_xnx2_1` | 13 | unknown | 4000 M | 19 min 14 s | 231 MB |
+| `gird_xnx2_1` | 14 | unknown | 4000 M | 18 min 55 s | 245 MB |
+| `gird_xnx2_1` | 15 | unknown | 4000 M | 19 min 27 s | 260 MB |
+| `gird_xnx2_1` | 16 | sat, the placement kept | 1085 M | 3 min 52 s | |
+| `gird_mux2_1` | 10 | refuted by girdgen's search | 38 M | | |
+| `gird_mux2_1` | 11 | refuted by girdgen's search | 361 M | | |
+| `gird_mux2_1` | 12 | undecided in girdgen's search | 2601 M, the rest of its 3000 M | 12 min 35 s for the whole search | 526 MB |
+| `gird_mux2_1` | 13 | unknown | 4000 M | 18 min 42 s | 245 MB |
+| `gird_mux2_1` | 14 | unknown | 4000 M | 18 min 48 s | 255 MB |
+| `gird_mux2_1` | 15 | sat, the placement kept | 1098 M | 4 min 9 s | |
+
+Five of these runs shared the machine's cores with each other, so their wall times are long. At the
+measured 0.44 to 0.71 s a million rlimit, the undecided widths alone would take more than the 8 minutes
+of CI's generation stage for each cell, before any proof.
+
+Runs of the same driver on the cell with 0.42 um feedback devices, at 15 to 18 sites, were stopped
+without an answer after a few minutes, when the sizing run of the cell's notes moved the pair to
+0.65 um. With 0.65 um every strip of the cell stacks its second contact along the gate, so none needs
+the wider gap of two contacts side by side.
