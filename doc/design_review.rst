@@ -309,7 +309,10 @@ findings.
        the whole width searches with both objectives and pins, with twice the effort as headroom for
        every library cell and the library's sum within the 8-minute generation stage on two cores.
      - ``tests/cases/gen/gird_case_xnx2core/placement_hand18.toml`` and ``placement_found16.toml``,
-       ``reports/gen-effort.md`` and ``scripts/ci-budget.sh`` (``reports/ci-budget.md``).
+       ``reports/gen-effort.md`` and ``scripts/ci-budget.sh`` (``reports/ci-budget.md``). The library
+       cells ``gird_xnx2_1`` and ``gird_mux2_1`` miss the figure: their width searches do not finish
+       (``reports/gen-trials.md``), so each is drawn from a fixed placement and has a pending row
+       (``brief:gen:xnx2_width``, ``brief:gen:mux2_width``).
    * - DR24
      - Inserting the routing repair left every step number of ``signoff/pending`` one too low (two, with
        the contact forms), gave its new items no pending row and left two diffusion contacts side by
