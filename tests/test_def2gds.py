@@ -1,10 +1,12 @@
 import os
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
-CELLS = ["gird_fill_1", "gird_inv_2", "gird_tap_1"]
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = tomllib.loads((ROOT / "signoff/gird.toml").read_text())["library"]["cells"]
 
 
 def convert(root, out, design="build/sampler/final.def", cells=CELLS):
@@ -35,7 +37,7 @@ def test_block_gds_holds_the_cells(root, tmp_path, routed):
 
 def test_cell_without_gds_fails(root, tmp_path, routed):
     out = tmp_path / "block.gds"
-    result = convert(root, out, cells=["gird_fill_1", "gird_tap_1"])
+    result = convert(root, out, cells=[cell for cell in CELLS if cell != "gird_inv_2"])
     assert result.returncode == 1, result.stdout + result.stderr
     assert "gird_inv_2 is empty in the block" in result.stderr
     assert not out.exists()
