@@ -68,6 +68,15 @@ def run(label, sizes, corner, models):
             values[match[1].lower()] = float(match[2])
     if done.returncode or "failed" in done.stdout.lower():
         sys.exit(f"xnx2 sizing: ngspice failed on {label} at {corner}\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    try:
+        return summarise(values, vdd)
+    except KeyError as missing:
+        sys.exit(f"xnx2 sizing: ngspice gave no {missing} on {label} at {corner}")
+
+
+def summarise(values, vdd):
+    """The least high and greatest low of the pass nodes after each change, as shares of vdd, NXN in the
+    first A = B = 1 phase, and the slowest delay in ps, or how many outputs never switched."""
     high, low, delays = [], [], []
     for k in range(1, len(STATES)):
         xor = (STATES[k] >> 1) ^ (STATES[k] & 1)
@@ -79,7 +88,6 @@ def run(label, sizes, corner, models):
     # an output that never crosses half the supply leaves its delay unmeasured
     worst = f"{max(delays) * 1e12:.0f}" if len(delays) == 16 else f"{16 - len(delays)} of 16 outputs never switch"
     return min(high) / vdd, max(low) / vdd, nxn_11 / vdd, worst
-
 
 def main():
     parser = argparse.ArgumentParser()
