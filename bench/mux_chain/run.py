@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import re
 import string
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCH.parent))
+import ngspice  # noqa: E402
 CORNERS = {"tt": (1.8, 25), "ss": (1.6, 100)}
 MEASURES = ("stage_fall", "stage_rise", "chain_fall", "chain_rise")
 
@@ -33,18 +32,10 @@ def main():
     text = string.Template((BENCH / "mux_chain.spice").read_text()).substitute(
         corner=args.corner, models=models, inv=netlists["gird_inv_2"], mux=netlists["gird_mux2_1"],
         temp=temp, vdd=vdd, half=vdd / 2)
-    with tempfile.TemporaryDirectory() as folder:
-        deck = Path(folder) / "mux_chain.spice"
-        deck.write_text(text)
-        done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
-    values = {}
-    for line in done.stdout.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
-        if match:
-            values[match[1].lower()] = float(match[2])
-    missing = [name for name in MEASURES if name not in values]
-    if done.returncode or missing:
-        sys.exit(f"mux chain: ngspice gave no {', '.join(missing) or 'clean exit'}\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    try:
+        values = ngspice.run(text, MEASURES)
+    except ngspice.SpiceError as error:
+        sys.exit(f"mux chain: {error}")
 
     for edge in ("fall", "rise"):
         stage, chain = values[f"stage_{edge}"], values[f"chain_{edge}"]

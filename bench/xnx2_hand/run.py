@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import re
 import string
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCH.parent))
+import ngspice  # noqa: E402
 CORNERS = {"tt": (1.8, 25), "ss": (1.6, 100)}
 
 # the first phase at A = B = 1 in the swing bench, which follows 00: it starts at 25 ns and is judged
@@ -45,20 +44,11 @@ def capacitance(netlist, node):
     return total
 
 
-def ngspice(text, measures):
-    with tempfile.TemporaryDirectory() as folder:
-        deck = Path(folder) / "deck.spice"
-        deck.write_text(text)
-        done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
-    values = {}
-    for line in done.stdout.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            values[match[1].lower()] = float(match[2])
-    missing = [name for name in measures if name not in values]
-    if done.returncode or missing:
-        raise BenchError(f"ngspice gave no {', '.join(missing) or 'clean exit'}\n{done.stdout[-1500:]}{done.stderr[-1500:]}")
-    return values
+def simulate(text, needed):
+    try:
+        return ngspice.run(text, needed)
+    except ngspice.SpiceError as error:
+        raise BenchError(str(error))
 
 
 def swing_figures(corner, models, inv, xnx2):
@@ -67,7 +57,7 @@ def swing_figures(corner, models, inv, xnx2):
     deck = (ROOT / "benches/xnx2_swing.sp").read_text().replace("{vdd}", str(vdd))
     title, rest = deck.split("\n", 1)
     text = f"{title}\n.lib {models} {corner}\n.include {inv}\n.include {xnx2}\n.temp {temp}\n{rest}"
-    return ngspice(text, ["high_min_frac", "low_max_frac", "nxn_ab11_frac"])
+    return simulate(text, ["high_min_frac", "low_max_frac", "nxn_ab11_frac"])
 
 
 def one_nfet_level(corner, models, farads):
@@ -75,7 +65,7 @@ def one_nfet_level(corner, models, farads):
     text = string.Template((BENCH / "one_nfet.spice").read_text()).substitute(
         corner=corner, models=models, temp=temp, vdd=vdd, width=PASS_WIDTH, capacitance=farads, start=0,
         phase=PHASE, judge=JUDGE)
-    return ngspice(text, ["level"])["level"] / vdd
+    return simulate(text, ["level"])["level"] / vdd
 
 
 def main():

@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import re
 import string
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 BENCH = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCH.parent))
+import ngspice  # noqa: E402
 
 # the states 00 01 10 11 as 2A + B, visited so that each ordered change comes once
 STATES = [0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0]
@@ -57,17 +56,10 @@ def run(label, sizes, corner, models):
         label=label, models=models, corner=corner, temp=temp, vdd=vdd,
         pwl_a=pwl([s >> 1 for s in STATES], vdd), pwl_b=pwl([s & 1 for s in STATES], vdd),
         stop=f"{len(STATES) * PHASE_NS}n", measures=measures(vdd), **sizes)
-    with tempfile.TemporaryDirectory() as folder:
-        deck = Path(folder) / "sizing.spice"
-        deck.write_text(text)
-        done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
-    values = {}
-    for line in done.stdout.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
-        if match:
-            values[match[1].lower()] = float(match[2])
-    if done.returncode or "failed" in done.stdout.lower():
-        sys.exit(f"xnx2 sizing: ngspice failed on {label} at {corner}\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    try:
+        values = ngspice.run(text)
+    except ngspice.SpiceError as error:
+        sys.exit(f"xnx2 sizing: {label} at {corner}: {error}")
     try:
         return summarise(values, vdd)
     except KeyError as missing:
