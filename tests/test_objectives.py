@@ -10,6 +10,7 @@ KINDS = ("diff", "poly", "mcon")
 COUNTS = ("connections", "with_two", "single_where_two_fit", "single_where_one_fits")
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = sorted(path.name for path in ROOT.glob("cells/gird_*"))
+MODULES = sorted(path.name for path in ROOT.glob("modules/gird_*"))
 CASES = sorted(path.name for path in (ROOT / "tests/cases/gen").iterdir() if path.is_dir())
 # cases that girdgen does not prove within their rlimit draw no layout to count; they are listed
 # misses, and `make cases` skips them because each spends minutes before it stops
@@ -74,6 +75,13 @@ def test_library_cell_figures_agree(root, girdcheck, tmp_path, cell):
     if report["stages"]:
         contacts = next(stage for stage in report["stages"] if stage["name"] == "contacts")
         assert contacts["value"] == sum(report["contacts"][kind]["with_two"] for kind in KINDS)
+
+
+@pytest.mark.parametrize("module", MODULES)
+def test_module_figures_agree(root, girdcheck, tmp_path, module):
+    report, mag = built(root, "build/modules", module, "modules")
+    agree(report, measured(root, girdcheck, tmp_path, mag))
+    reached(report)
 
 
 @pytest.mark.parametrize("case", [

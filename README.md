@@ -224,8 +224,8 @@ licon.8 and licon.8a, li.5, m1.4 and m1.5) and stays clear of gates (licon.11), 
 fits, so a pad drawn tight around one cut fails where the space around it would hold a second, and
 `make test` runs it on every built cell first. `girdcheck margins` counts the spacings of each layer at
 the minimum and relaxed, as *GIRD template* (Relaxed margin) defines them. `tests/test_objectives.py`
-holds girdgen's own counts in `build/gen/CELL.json` to both reports on every library cell and on every
-case of `tests/cases/gen` that girdgen draws within its rlimit (`make cases`, which skips the cases
+holds girdgen's own counts in `build/gen/CELL.json` to both reports on every library cell, on every
+module of `modules/` and on every case of `tests/cases/gen` that girdgen draws within its rlimit (`make cases`, which skips the cases
 listed in `tests/cases/gen/unproven.toml`). Along x the template holds every other
 layer at the rule plus the margin, and the test finds no spacing at the minimum on any layer.
 
