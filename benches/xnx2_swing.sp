@@ -30,8 +30,9 @@ run
 let supply = v(vpwr)[0]
 * A xor B in each phase, the value that NX should hold; NXN should hold its complement
 compose xor values 0 1 0 1 0 0 1 1 1 0 1 0 0
-let high_min = supply
-let low_max = 0
+* every phase replaces these, so a level beyond a rail is reported as it is
+let high_min = 1e3
+let low_max = -1e3
 let phase = 0
 while phase < 13
   let tjudge = phase * 5e-9 + 4.95e-9

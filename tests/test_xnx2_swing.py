@@ -98,3 +98,12 @@ def test_capacitance_sums_both_sides():
 def test_capacitance_refused(case):
     with pytest.raises(hand.BenchError):
         hand.capacitance(CASES / case, "nxn")
+
+
+def test_levels_beyond_the_rails_are_kept(tmp_path):
+    # every low a little under ground and every high a little over the supply
+    nx = {phase: (1.02 if XOR[phase] else -0.03) for phase in range(13)}
+    nxn = {phase: (-0.03 if XOR[phase] else 1.02) for phase in range(13)}
+    found = figures(tmp_path, nx=nx, nxn=nxn)
+    assert found["low_max_frac"] == pytest.approx(-0.03, abs=1e-3)
+    assert found["high_min_frac"] == pytest.approx(1.02, abs=1e-3)

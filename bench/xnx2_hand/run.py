@@ -11,9 +11,7 @@ sys.path.insert(0, str(BENCH.parent))
 import ngspice  # noqa: E402
 CORNERS = {"tt": (1.8, 25), "ss": (1.6, 100)}
 
-# the first phase at A = B = 1 in the swing bench, which follows 00: it starts at 25 ns and is judged
-# 50 ps before its end
-PHASE_START = 25e-9
+# the first phase at A = B = 1 in the swing bench, which follows 00, is judged 50 ps before its end
 PHASE = 5e-9
 JUDGE = 4.95e-9
 NODE = "nxn"
