@@ -120,14 +120,13 @@ test: all cases build/deps.stamp
 	$(MAKE) contacts
 	$(VENV_PYTHON) -m pytest -c pytest.ini
 
-# contact report and margin figures of the layouts in build/mag as they
-# stand; nothing is rebuilt first, so a layout edited there is what they read
+# contact report and margin figures of every cell's GDS that signoff/gird.toml
+# names, read back through magic; nothing is rebuilt first, so a GDS edited or
+# removed is what they read
 contacts margins:
 	@test -x $(GIRDCHECK) || { echo "$@: $(GIRDCHECK) is missing: run make girdgen" >&2; exit 1; }
-	@compgen -G 'build/mag/*.mag' >/dev/null || { echo "$@: build/mag holds no layouts: run make gen" >&2; exit 1; }
-	@mkdir -p build/check
-	rm -f build/check/$@.json
-	$(GIRDCHECK) $@ --template template/gird.toml build/mag/*.mag --json build/check/$@.json
+	python3 scripts/gds_check.py $@ --config signoff/gird.toml --girdcheck $(GIRDCHECK) \
+	  --template template/gird.toml --out build/check
 
 contacts-kit: | build/deps.stamp
 	$(VENV_PYTHON) scripts/contacts_kit.py --girdcheck $(GIRDCHECK) --template template/gird.toml \

@@ -2,6 +2,8 @@ import os
 import re
 import shutil
 import subprocess
+import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -45,9 +47,6 @@ class Planted:
     label: str
     clean: Path
     faulted: Path
-
-    def mag(self, folder):
-        return folder / "mag" / f"{self.cell}.mag"
 
     def gds(self, folder):
         return folder / "gds" / f"{self.cell}.gds"
@@ -165,14 +164,20 @@ def test_still_matches_schematic(planted, root, tmp_path):
             shutil.copy2(kept, netlist)
 
 
-def test_contact_report(planted, root):
-    command = [girdcheck(root), "contacts", "--template", "template/gird.toml"]
+def test_contact_report(planted, root, tmp_path):
+    # CONFIG names the faulted GDS, the one that test_one_mcon_fewer counts
+    layout = tomllib.loads((root / CONFIG).read_text())["library"]["layout"]
+    assert root / layout.format(cell=planted.cell) == planted.gds(planted.faulted)
+    clean_config = tmp_path / "clean.toml"
+    clean_config.write_text(f'[library]\ncells = ["{planted.cell}"]\n'
+                            f'layout = "{(WORK / "clean/gds").as_posix()}/{{cell}}.gds"\n')
+    command = [sys.executable, "scripts/gds_check.py", "contacts", "--girdcheck", girdcheck(root), "--config"]
 
-    clean = run([*command, planted.mag(planted.clean)], cwd=root)
+    clean = run([*command, clean_config, "--out", tmp_path / "clean"], cwd=root)
     assert clean.returncode == 0, clean.stdout + clean.stderr
     assert "contacts: PASS" in clean.stdout, clean.stdout
 
-    faulted = run([*command, planted.mag(planted.faulted)], cwd=root)
+    faulted = run([*command, CONFIG, "--out", tmp_path / "faulted"], cwd=root)
     assert faulted.returncode == 1, faulted.stdout + faulted.stderr
     single = re.findall(rf"^{planted.cell}: one cut where two fit: (\w+) at ", faulted.stdout, re.M)
     assert single == ["mcon"], faulted.stdout

@@ -14,8 +14,8 @@ writes Magic `.mag`.
 | `make modules` | generates the inner modules of `modules/` (`build/modules`), which are never library cells |
 | `make cases` | generates the cases of `tests/cases/gen` that girdgen proves (`build/cases`), which pytest counts |
 | `make test` | runs the contact report on every built cell, then pytest, which runs the girdgen Catch2 tests too |
-| `make contacts` | the contact report of `build/mag/*.mag` (`build/check/contacts.json`); fails on one cut where two fit |
-| `make margins` | the margin figures of `build/mag/*.mag` (`build/check/margins.json`) |
+| `make contacts` | the contact report of the GDS of every cell of `signoff/gird.toml`, read back through Magic (`build/check/contacts.json`); fails on one cut where two fit and on a missing layout |
+| `make margins` | the margin figures of the same GDS, read back the same way (`build/check/margins.json`) |
 | `make contacts-kit` | writes `reports/contacts-kit.md`, the contact report of eight kit cells beside ours |
 | `make inv2-kit` | runs the extracted `gird_inv_2` and the kit's `sky130_fd_sc_hd__inv_2` schematic through one testbench at tt with 5 fF on Y, prints the table and writes `build/inv2_kit/inv2_kit.json` |
 | `make xnx2-sizing` | runs the xnx2 schematic at ss over six sets of pass and feedback sizes and prints the table of its notes |
@@ -209,6 +209,14 @@ rlimit on `gird_case_nand2`, `gird_case_aoi21`, `gird_case_oai21`, the two mixed
 `girdcheck` (built with girdgen, C++ and Boost.Polygon) reads flat `.mag` files. None of its checks
 judges the kit's rules, which is signoff's work.
 
+`make contacts` and `make margins` judge the GDS that signoff judges, not the `.mag` that girdgen
+wrote. `scripts/gds_check.py` takes every cell of `signoff/gird.toml` with its layout, and
+`scripts/magic/readback.tcl` reads each GDS back into Magic with the kit's GDS input rules and saves
+the cell as a `.mag` under `build/check/contacts/` or `build/check/margins/`, which girdcheck then
+reads. A cell whose layout is missing, is not a GDS or does not define the cell fails the report, and
+no PASS is printed. Nothing is rebuilt first, so a GDS edited or removed after the build is what the report
+reads.
+
 `girdcheck contacts` is the contact report. A connection is one connected piece of the overlap of
 diffusion and li1, poly and li1, or li1 and met1 that holds at least one cut. For a connection with one
 cut, the report asks whether a second cut of one of the template's forms fits beside it (the table
@@ -243,7 +251,9 @@ on eight `sky130_fd_sc_hd` cells beside ours, with the free-space test.
 The dropped-contact fault (`tests/faults/drop_mcon.sh`, a [[fault]] of `signoff/gird.toml`) deletes
 one of the two rail mcons under the VGND label of the built `gird_tap_1` and rewrites its GDS, and the
 contact report must then fail. Its test shows that the faulted GDS holds one mcon fewer than the clean
-one and that signoff's extraction still matches the schematic.
+one, that the report of that GDS fails and that signoff's extraction still matches the schematic.
+`tests/test_contacts_gds.py` deletes one mcon from a copy of the GDS alone (`tests/faults/drop_gds_mcon.py`),
+and the report fails on it while the `.mag` still passes.
 
 ## Benches and faults
 
