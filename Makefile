@@ -24,9 +24,9 @@ $(error PDK_ROOT is not set: export PDK_ROOT as the folder that holds sky130A)
 endif
 endif
 
-.PHONY: all deps girdgen gen modules cases views extract sampler test promote signoff contacts margins contacts-kit inv2-kit xnx2-sizing mux-chain clean FORCE
+.PHONY: all deps girdgen gen modules cases views extract sampler test promote signoff contacts margins contacts-kit kit-bench xnx2-sizing mux-chain clean FORCE
 
-all: gen modules views extract sampler
+all: gen modules views extract sampler kit-bench
 
 deps: build/deps.stamp
 
@@ -39,6 +39,8 @@ views: $(GDS) $(LEF)
 extract: build/extract.stamp
 
 sampler: build/sampler/final.gds build/sampler/sampler.md
+
+kit-bench: build/kit-bench/kit-bench.md
 
 # packages and the venv
 build/deps.stamp: scripts/install-deps.sh requirements.txt
@@ -132,9 +134,13 @@ contacts-kit: | build/deps.stamp
 	$(VENV_PYTHON) scripts/contacts_kit.py --girdcheck $(GIRDCHECK) --template template/gird.toml \
 	  --mag build/mag --out reports/contacts-kit.md
 
-# gird_inv_2 as extracted against the kit's inv_2 schematic, tt, 5 fF on Y
-inv2-kit: extract
-	python3 bench/inv2_kit/run.py --out build/inv2_kit
+# every logic cell beside its nearest kit cells on the arc bench; the kit's
+# cells are extracted by signoff too, and their netlists stay under build/
+build/kit-bench/kit-bench.md: build/extract.stamp $(LEF) char/arcs.py char/kit_bench.py signoff/gird.toml \
+  $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v cells/$(cell)/$(cell).toml)
+	@mkdir -p build/kit-bench
+	rm -f $@
+	python3 char/kit_bench.py --jobs $(NPROC) --out build/kit-bench --report $@
 
 xnx2-sizing:
 	python3 bench/xnx2_sizing/run.py --corner ss
@@ -147,6 +153,7 @@ promote: all
 	cp build/mag/*.mag mag/
 	cp build/lef/gird_*_?.lef lef/
 	cp build/sampler/sampler.md reports/sampler.md
+	cp build/kit-bench/kit-bench.md reports/kit-bench.md
 
 signoff: all
 	signoff run signoff/gird.toml

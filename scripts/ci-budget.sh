@@ -26,7 +26,7 @@ rows=(
     "install_build|install and build girdgen|5"
     "generate|generate every cell|8"
     "views_extract|views and extraction|3"
-    "|characterise both corners|12"
+    "characterise|characterise both corners|12"
     "sampler|routed sampler block|5"
     "pytest|pytest|4"
     "signoff|signoff run|15"

@@ -1,0 +1,6 @@
+* ideal switches standing in for transistors, so the arc bench's figures have exact hand values
+.lib tt
+.model stub_switch sw vt=1.2 vh=0 ron=10k roff=1e12
+.model stub_switch_329k sw vt=1.2 vh=0 ron=329k roff=1e12
+.model stub_switch_346k sw vt=1.2 vh=0 ron=346k roff=1e12
+.endl tt

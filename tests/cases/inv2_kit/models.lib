@@ -1,1 +1,0 @@
-* stands in for the model library; the replayed ngspice never reads it

@@ -17,12 +17,13 @@ writes Magic `.mag`.
 | `make contacts` | the contact report of the GDS of every cell of `signoff/gird.toml`, read back through Magic (`build/check/contacts.json`); fails on one cut where two fit and on a missing layout |
 | `make margins` | the margin figures of the same GDS, read back the same way (`build/check/margins.json`) |
 | `make contacts-kit` | writes `reports/contacts-kit.md`, the contact report of eight kit cells beside ours |
-| `make inv2-kit` | runs the extracted `gird_inv_2` and the kit's `sky130_fd_sc_hd__inv_2` schematic through one testbench at tt with 5 fF on Y, prints the table and writes `build/inv2_kit/inv2_kit.json` |
+| `python3 char/arcs.py --cell CELL` | the arc bench on one cell's extracted netlist at one corner (`--corner`, `--ramp`, `--load`, `--driver`), printing `name = value` lines and writing `build/arcs/CELL_CORNER/arcs.json` |
+| `make kit-bench` | runs every logic cell and its nearest kit cells through the arc bench at tt and ss, with the kit's cells extracted by `signoff extract`, and writes `build/kit-bench/kit-bench.md`; fails when the bench strays more than 15% from the kit's Liberty at tt |
 | `make xnx2-sizing` | runs the xnx2 schematic at ss over six sets of pass and feedback sizes and prints the table of its notes |
 | `make mux-chain` | runs four extracted `gird_mux2_1` in series against one at tt and prints both delays and their ratio |
-| `make promote` | copies the built `.mag` and LEF views under `build/` to the committed `mag/` and `lef/`, and the sampler's tap report to `reports/sampler.md` |
+| `make promote` | copies the built `.mag` and LEF views under `build/` to the committed `mag/` and `lef/`, the sampler's tap report to `reports/sampler.md` and the kit bench to `reports/kit-bench.md` |
 | `make signoff` | runs `signoff run signoff/gird.toml` on the built views |
-| `.ci/run` | the CI job: installs what it uses, runs `make`, `make test` and `signoff run` whole, prints the pending list and each stage's time |
+| `.ci/run` | the CI job: installs what it uses, runs `make` (the kit bench in its characterise stage), `make test` and `signoff run` whole, prints the pending list and each stage's time |
 
 Every build step writes under `build/`, which is never committed. `PDK_ROOT` must name the folder that
 holds `sky130A`.
@@ -40,7 +41,7 @@ run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 - toml++ (`libtomlplusplus-dev`)
 - Catch2 3 (`catch2`)
 - Boost headers, for Boost.Polygon
-- Magic, ngspice, KLayout, OpenROAD and Yosys on `PATH`
+- Magic, ngspice, KLayout, OpenROAD (with OpenSTA's `sta`), Icarus Verilog and Yosys on `PATH`
 - Python 3.11, with pytest in `build/venv`
 
 Every package the plan names is served by this machine's registries, so none was replaced.
@@ -255,6 +256,56 @@ one, that the report of that GDS fails and that signoff's extraction still match
 `tests/test_contacts_gds.py` deletes one mcon from a copy of the GDS alone (`tests/faults/drop_gds_mcon.py`),
 and the report fails on it while the `.mag` still passes.
 
+## Arc bench
+
+`char/arcs.py` measures every arc of one cell at one corner in one ngspice session, which loads the
+models once. The cell's pins come from its LEF (direction and use) and its function from its Verilog
+model, which Icarus evaluates for every input vector. An arc is one input rising or falling in a state
+of the other inputs in which an output toggles, and every such arc is measured, each output that
+toggles on its own. The input edges follow each other in one transient, each in a slot of its own
+(4 ns by default), with a slot to set the side inputs where they change. The netlist is the one that
+`signoff extract` writes.
+
+| figure | definition |
+|---|---|
+| delay | input 50% to output 50%; the worst is printed with its arc, and the mean over every arc |
+| transition | output 20% to 80% |
+| energy from VPWR | VDD times the charge drawn from VPWR in the edge's slot, load included, mean over input edges |
+| energy from the inputs | VDD times the charge the input sources deliver into the cell in the slot (with a driver, the drivers' supply) |
+| leakage | VDD times the VPWR current at the dc operating point of every input state |
+| area | the LEF size |
+
+Inputs are ideal ramps from 0% to 100% (`--ramp`, 100 ps by default) and every output carries
+`--load` (5 fF). `--driver weak` puts on every input the weakest inverter that drives a pin of the
+library (p 1.0 um, n 0.65 um, the output stage of `gird_mux2_1`), and `--driver gird_inv_2` the
+extracted `gird_inv_2`, so a pass-device input draws its current through a real driver. The output
+must cross 50% inside its slot and stand within 10% of its rail at the slot's end, or the run fails
+naming the arc. The bench prints `name = value` lines and writes JSON with every arc and edge.
+
+`tests/test_arcs.py` holds the bench to hand figures on a stub inverter of ideal switches, whose
+output swings through 10 kohm into 5 fF (transition tau ln 4, energy C V^2 on the output's rise and
+none on its fall, the input's charge on its rise, leakage V^2 over the open switch), and the delays of
+the extracted `gird_inv_2` to a deck written apart from the bench, within 1% on each edge. A stuck
+output, one that has not settled at the end of its slot (0.191 V from the rail against 0.170 V, which
+passes), a missing netlist and a garbled or cut-off ngspice log all fail.
+
+`char/kit_bench.py` (`make kit-bench`) runs every logic cell of `signoff/gird.toml` and its nearest kit
+cells (the cell's `kit_cell`, and `xnor2_1` beside `gird_xnx2_1`) through the bench at tt and ss,
+extracted, under the weak driver, and the kit's cells also from their schematic. `fa_1` is measured for
+the compressors to come. The kit's cells are extracted by `signoff extract`, which serves kit cells too,
+so both sides of every ratio come from one extractor, and their netlists stay under `build/`. As a check
+of the bench, the kit's cells are run again with the ramp that a 0.1 ns slew between 20% and 80% means
+(166.7 ps) and set beside the kit's Liberty at 0.1 ns and 5 fF in OpenSTA (`report_dcalc`). The bench
+must stand within 15% of the Liberty at tt, and `tests/test_kit_bench.py` holds one Liberty delay to a
+hand interpolation of the table that OpenSTA prints. `reports/kit-bench.md` is the committed copy of
+the report, which signoff holds equal to the built one.
+
+In the run of `make kit-bench` that wrote the committed report, the kit's cells stood at 0.994 to 1.118
+of their Liberty at tt. `gird_inv_2` takes 0.88 (tt) and 0.84 (ss) of the kit's `inv_2` delay, and
+`gird_mux2_1` 0.61 and 0.52 of `mux2_1`, while `gird_xnx2_1` takes 4.10 and 4.39 times the kit's
+`xor2_1` (770.8 and 1175.9 ps, arc A fall with B = 0 to X fall). Every GIRD cell leaks 20 to 55 times
+more than its kit cell at tt, because the kit's pull-ups are `pfet_01v8_hvt` and ours are standard.
+
 ## Benches and faults
 
 | bench | run by | what it holds |
@@ -304,7 +355,8 @@ calculation on a small case in `tests/cases/taps/hand/`.
 | `gen/` | girdgen sources (`src/`) and its Catch2 tests (`tests/`) |
 | `cells/CELL/` | the sized schematic `CELL.spice`, the generator settings `CELL.toml`, the Verilog model `CELL.v` and the notes |
 | `modules/MODULE/` | the same for an inner module of the composed cells |
-| `bench/` | the project's own testbenches and their runners (`xnx2_sizing`, `xnx2_hand`, `mux_chain`, `inv2_kit`) |
+| `char/` | the arc bench (`arcs.py`) and the kit bench (`kit_bench.py`), the first part of the characteriser |
+| `bench/` | the project's own testbenches and their runners (`xnx2_sizing`, `xnx2_hand`, `mux_chain`) |
 | `scripts/` | Magic Tcl, KLayout Python and shell scripts of the build |
 | `mag/`, `lef/` | committed views, copied from `build/` by `make promote` |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |

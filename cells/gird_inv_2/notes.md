@@ -46,46 +46,21 @@ search that is not an objective (reports/gen-trials.md).
 
 ## Against the kit
 
-The extracted cell (`build/extracted/gird_inv_2.spice`, with the drawn diffusion areas and Magic's
-coupling capacitances but no resistance) and the schematic of `sky130_fd_sc_hd__inv_2` were run through
-one testbench (`bench/inv2_kit/`) by `make inv2-kit`. The conditions are the tt models of
-`libs.tech/combined`, 1.80 V, 25 C and 5 fF from Y to ground. A is driven by an ideal linear ramp from 0
-to 1.8 V in 100 ps (80 ps from 10 to 90 %) with a period of 1 ns, and VPB and VNB are tied to VPWR and
-VGND. Delays run from 50 % of A to 50 % of Y in the second period, and the energy is VDD times the
-charge drawn from the VPWR source, which also feeds VPB, over that period. Areas are the LEF sizes.
+The arc bench (`char/arcs.py`) runs the extracted cell and the kit's `sky130_fd_sc_hd__inv_2`, extracted
+by the same `signoff extract`, with an ideal 100 ps ramp on A and 5 fF on Y. The figures are from the
+run of `make kit-bench` that wrote `reports/kit-bench.md`. Energy is per input edge, load included.
 
-| figure | gird_inv_2 | sky130_fd_sc_hd__inv_2 | ratio |
-|---|---:|---:|---:|
-| tpLH (ps) | 52.0 | 55.5 | 0.94 |
-| tpHL (ps) | 38.7 | 32.5 | 1.19 |
-| energy per cycle (fJ) | 29.93 | 21.70 | 1.38 |
-| area (um2) | 12.512 | 3.754 | 3.33 |
+| figure | corner | gird_inv_2 | sky130_fd_sc_hd__inv_2 | ratio |
+|---|---|---:|---:|---:|
+| worst delay (ps), A fall to Y rise | tt | 51.9 | 59.2 | 0.88 |
+| worst delay (ps), A fall to Y rise | ss | 61.9 | 74.1 | 0.84 |
+| mean delay (ps) | tt | 45.2 | 47.0 | 0.96 |
+| energy from VPWR (fJ) | tt | 14.95 | 12.41 | 1.20 |
+| energy from A (fJ) | tt | 9.94 | 8.21 | 1.21 |
+| leakage, mean of both states (nW) | tt | 0.511 | 0.009 | 54 |
+| area (um2) | | 12.51 | 3.75 | 3.33 |
 
-The kit's schematic carries neither diffusion areas nor wiring, so its figures leave out what the
-extraction puts on our Y. Its pull-ups are the high-threshold `sky130_fd_pr__pfet_01v8_hvt`, where ours
-are the standard `sky130_fd_pr__pfet_01v8`.
-
-Two checks are made in the same run. The energy is held to a hand figure, (C_load + C_Y) VDD^2, where
-C_Y is the sum of the capacitors on Y in the netlist, 1.230 fF in ours and none in the kit's, with the
-one to A counted twice because A swings the other way. The drain junctions on Y (areas and perimeters
-from the netlist, zero-bias capacitance, grading and potential from the model card, taken from 0 to
-1.8 V) and the gate-drain overlap (cgdo + cgdl + cf per width, counted twice) are added to it. The short
-circuit current while A ramps and the channel charge are left out. They come to 0.66 fJ in ours and
-2.40 fJ in the kit, and the measured figure must lie 0.9 to 1.25 times the hand figure. The delays are held
-to a second deck that runs each cell once with its nfets removed and once with its pfets removed. Each
-half can move Y in one direction only, so its delay belongs to that edge, and the full cell, which adds
-contention and the drain of the other half, must take 1.0 to 1.3 times as long. Swapped edges would give
-0.81 and 1.52 in ours.
-
-| check | gird_inv_2 | sky130_fd_sc_hd__inv_2 |
-|---|---:|---:|
-| C_load VDD^2 (fJ) | 16.20 | 16.20 |
-| wiring on Y (fJ) | 4.61 | 0 |
-| drain junctions on Y (fJ) | 5.43 | 0 |
-| gate-drain overlap (fJ) | 3.03 | 3.10 |
-| energy by hand (fJ) | 29.27 | 19.30 |
-| measured over hand | 1.022 | 1.125 |
-| rise with the nfets removed (ps) | 47.5 | 52.0 |
-| tpLH over that rise | 1.09 | 1.07 |
-| fall with the pfets removed (ps) | 34.2 | 29.0 |
-| tpHL over that fall | 1.13 | 1.12 |
+Both cells have two nfets of 0.65 um and two pfets of 1.0 um. The extracted wiring capacitance on Y is
+1.230 fF in ours against 0.493 fF in the kit's, which is part of the higher energy. The pull-ups are the standard `sky130_fd_pr__pfet_01v8`, where the kit's are the
+high-threshold `pfet_01v8_hvt`, so with A high the cell leaks 1.015 nW against the kit's 0.012 nW. With A
+low both leak 0.007 nW through their nfets.
