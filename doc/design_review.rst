@@ -3,9 +3,10 @@ Design review of the GIRD plan
 ==============================
 
 The plan of the library (*GIRD architecture*) went through a design review, and the plan was changed
-for every finding. The table gives each finding, the change that
-answers it and the test or run that covers it. Where the covering work belongs to a later step, the step
-of the order of work (*GIRD architecture*, Order of work) is named instead.
+for every finding. The table gives each finding, the change that answers it and the test or run that
+covers it. Where the covering work belongs to a later step, that step of the order of work
+(*GIRD architecture*, Order of work) is named instead. A step is named by its title, or by the title's
+leading words, in quotes and never by its number, so an inserted step leaves the table true.
 
 Findings
 ========
@@ -60,7 +61,7 @@ Findings
        ``tests/faults/xnx2_no_feedback.patch`` to the schematic and the fixed placement and remake the
        xnx2 GDS and LEF alone. ``signoff run signoff/gird.toml`` catches them by
        ``spec:xnx2_swing_high`` (-0.097 at ss) and ``spec:xnx2_swing_low`` (1.118 at tt). The CIN and X1
-       swap comes with the cmp42 vector bench (step 8).
+       swap comes with the step 'The cmp42 vector bench'.
    * - DR5
      - The first routed block leaves one-site gaps whose n-wells break the well spacing, and ORFS needs
        Liberty, a buffer and a tie cell, which arrive much later.
@@ -83,7 +84,9 @@ Findings
        every library cell and on two generated cases, all flat. The dropped-contact fault
        (``dropped_contact`` in ``signoff/gird.toml``) deletes a top-level rail mcon of
        ``gird_tap_1`` and is caught by the contact report on every signoff run. The same test for
-       cmp42, and the fault on a module pin, come with composed mode (step 7).
+       cmp42 comes with the step 'The gird_cmp42_1 layout'. Composed mode was dropped, and the fault
+       moves to one mcon of a double mcon on an inner net of the compressor, found by its label, in
+       the step 'The cmp42 vector bench'.
    * - DR7
      - Characterising every cell in CI takes hours. cmp42 has 16 side states per input and 80 transients
        per grid point, about 78 minutes per corner on one core.
@@ -91,8 +94,8 @@ Findings
      - A first pass finds each arc's slowest side state at the grid's corners and centre, and a second
        sweeps the grid for that state alone. One worker per cell, corner and pin, longest first. Runs
        stop at their last measurement, and the grid starts at 5 by 5.
-     - Step 7, the characteriser, with the transient count per cell held by a test and the
-       characterisation stage in the budget benchmark.
+     - The step 'The characteriser and the Verilog writer', with the transient count per cell held by
+       a test and the characterisation stage in the budget benchmark.
    * - DR8
      - A composed cmp42 of nine modules, with every route and a proof per objective, has no bound on
        solver effort, and an exhausted rlimit fails CI.
@@ -104,8 +107,9 @@ Findings
        given and used by each stage (placement, contacts, margin, general probes), the wall time on one
        thread and the peak memory for the library cells and the 4, 6, 10 and 16-transistor cases, and
        holds every proven cell to twice its measured effort. The 10 and 16-transistor cases are not
-       proven and stand on ``signoff/pending`` (``brief:gen:xnx2core_200m``, ``brief:gen:xor2s_1g``). The four-module composition comes with composed
-       mode (step 7, ``brief:bench:solver_effort``).
+       proven and stand on ``signoff/pending`` (``brief:gen:xnx2core_200m``, ``brief:gen:xor2s_1g``).
+       Composed mode was dropped, so the four-module composition gives way to the floorplan trial of
+       the compressor in the step 'Dense cells' (``brief:bench:solver_effort``).
    * - DR9
      - With two contacts side by side as the only double class, devices of 0.36 to 0.42 need a gate
        pitch near 0.86 and cmp42 grows to about three times the kit's area. mcons on adjacent tracks put
@@ -121,8 +125,9 @@ Findings
        a girdgen constraint with a Catch2 case. The area beside the kit cell in
        ``build/gen/CELL.json``, and the contact counts beside eight kit cells in
        ``reports/contacts-kit.md``. signoff's drc on every cell. Two contacts side by side on a
-       diffusion narrower than 0.59 are drawn since step 5. ``gird_xnx2_1``, ``gird_mux2_1`` and the
-       mux core module size every device to 0.65 or more, and their notes give the reason.
+       diffusion narrower than 0.59 are drawn since the step 'The contact forms'. ``gird_xnx2_1``,
+       ``gird_mux2_1`` and the mux core module size every device to 0.65 or more, and their notes give
+       the reason.
    * - DR10
      - Abutment of every pair of row cells in every flip passes signoff's 500 junctions at about 11 row
        cells, so CI could not check what a release run checks.
@@ -163,7 +168,8 @@ issues (DR12), and a measurement of girdgen on static cells (DR13) added these f
        ``gird_mux2_1`` in series at tt: the chain takes 1.079 (fall) and 1.061 (rise) times four single
        stages, and the same bench with the bare core in the mux's place 1.615 and 2.417 times.
        ``tests/test_mux_chain.py`` holds the first within 15% and the second beyond it. The compressor
-       outputs C and COUT stay on ``brief:review:mux_output_buffers`` (steps 7 and 11).
+       outputs C and COUT stay on ``brief:review:mux_output_buffers`` (the steps
+       'The gird_cmp42_1 layout' and 'gird_xor3_1, gird_cmp42_2, gird_buf_4 and gird_conb_1').
    * - DR13
      - Six-transistor static cells with mixed widths used 200 million rlimit without a width proof, and
        a row full of devices of unequal widths had no placement at all.
@@ -198,7 +204,7 @@ issues (DR12), and a measurement of girdgen on static cells (DR13) added these f
      - The dropped-contact fault's build (``tests/faults/drop_mcon.sh``) edits the built ``.mag`` and
        reruns ``views.tcl``, and ``tests/test_fault_dropped_contact.py`` first finds one mcon fewer in
        the faulted GDS than in the clean one (GDS layer 67/44) and then LVS still clean. The swap fault
-       comes with the cmp42 vector bench (step 8, ``brief:fault:cmp42_cin_x1_swap_*``).
+       comes with the step 'The cmp42 vector bench' (``brief:fault:cmp42_cin_x1_swap_*``).
    * - DR16
      - Binning the xnx2 pass nodes by the level they reach lets a node stuck at the wrong rail count as
        a clean low, and a DC point of the node without feedback settles above the level of a finite
@@ -222,8 +228,8 @@ issues (DR12), and a measurement of girdgen on static cells (DR13) added these f
        sites and refuses one of 63, and refuses a flat cell of 55 columns, whose bound is 63 sites.
        ``free_met1_tracks`` in a module's settings keeps a band of met1 tracks free. The mux core module
        keeps tracks 11 to 13 free at its proven 10 sites, which ``tests/test_modules.py`` checks against
-       every metal1 shape of the built layout. The composition benchmark comes with composed mode
-       (step 7).
+       every metal1 shape of the built layout. Composed mode was dropped, so the composition
+       benchmark gives way to the floorplan trial of the flat compressor in the step 'Dense cells'.
 
 Third round
 ===========
@@ -245,7 +251,7 @@ findings.
        1.6 billion rlimit, and the six-transistor pass-device modules stayed undecided at 9 sites
        within 300 million. Routing was the cost, so no release cell could be proven.
      - high
-     - The routing repair (step 4). girdgen routes in the gate-matrix style, with a probe of the
+     - The step 'The routing repair'. girdgen routes in the gate-matrix style, with a probe of the
        general model at every width that the style refutes, and doubles an mcon side by side or
        stacked in one gap column.
      - The two committed placements of the xnx2 core (``tests/cases/gen/gird_case_xnx2core/``) route
@@ -318,7 +324,181 @@ findings.
        the contact forms), gave its new items no pending row and left two diffusion contacts side by
        side without a step.
      - medium
-     - Steps 4 and 5 are the routing repair and the contact forms. The pending rows are renumbered and
-       the items of both steps get rows until they are met.
-     - ``signoff/pending`` and the step numbers of this table, read against the order of work
-       (*GIRD architecture*, Order of work) at this landing.
+     - The routing repair and the contact forms are steps of their own. The pending rows are
+       renumbered and the items of both steps get rows until they are met.
+     - ``signoff/pending`` and the steps named in this table, read against the order of work
+       (*GIRD architecture*, Order of work). Since the arc bench was inserted, both name every step by
+       its title.
+
+Fourth round
+============
+
+After ``gird_xnx2_1`` and ``gird_mux2_1``, a bench of the extracted cells beside the kit's, a random draw
+of cut deletions and a trial of the characteriser's tools added DR25 to DR28, and a reading of the
+changed plan added DR29 to DR34.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR25
+     - Sized on its schematic, ``gird_xnx2_1`` takes 771 ps at tt and 1177 ps at ss after extraction,
+       twice its schematic delay and 4.1 and 4.4 times the kit's extracted xor2_1 (188 and 268 ps). NX
+       stalls near 0.83 V while a 0.65 um feedback pfet raises NXN through 3.3 fF of wiring. The
+       compressor's S path, two xnx2 and a mux, would then be slower than two chained fa_1.
+     - high
+     - Sizes are chosen on the extracted cell for the least worst-corner delay against the kit, with
+       the swing held at tt, ss, sf and fs and the energy-delay product at ss no worse than before. The
+       pass nodes are drawn short, and the compressor waits for the resized cell.
+     - The arc bench ``char/arcs.py`` measures every arc of a cell on the netlist that
+       ``signoff extract`` writes, and ``reports/kit-bench.md`` (``make kit-bench``) sets
+       ``gird_xnx2_1`` beside the kit's extracted xor2_1 and xnor2_1 at tt and ss. The resize itself
+       belongs to the step 'gird_xnx2_1 resized on its extracted netlist'.
+   * - DR26
+     - The contact report read ``build/mag`` while signoff judges ``build/gds``, and all 15 cut
+       deletions made in the GDS alone passed it.
+     - high
+     - The report judges the GDS that signoff judges, read through KLayout or Magic.
+     - The report reads the GDS back through Magic with the kit's GDS input rules
+       (``scripts/gds_check.py``, ``make contacts``). ``tests/test_contacts_gds.py`` deletes one mcon
+       from a GDS alone, and the report fails.
+   * - DR27
+     - ``make contacts`` checked the layouts it found, so with one cell's layout missing it checked the
+       rest and printed PASS.
+     - medium
+     - The report judges every cell of ``signoff/gird.toml``, and a missing layout fails.
+     - The report takes its cells from ``signoff/gird.toml``. ``tests/test_contacts_gds.py`` removes
+       one cell's GDS, and the report fails.
+   * - DR28
+     - The registry refuses lctime, so the plan's first characteriser step (lctime on ``gird_inv_2``
+       beside the project's own bench) could not run.
+     - medium
+     - ``char/`` runs ngspice itself, one session a worker with the models loaded once, and writes
+       Liberty through liberty-parser. The arc bench comes first as a step of its own.
+     - The arc bench (``char/arcs.py``, tested by ``tests/test_arcs.py``) runs one ngspice session for
+       a cell and a corner and loads the models once. Liberty through liberty-parser comes with the
+       step 'The characteriser and the Verilog writer'.
+   * - DR29
+     - The xnx2 sizes and the feedback pair's failure edge were judged with ideal or ``gird_inv_2``
+       drivers. On the schematic at ss with the swept pass sizes, the edge falls from 2.9 um of
+       feedback pfet to 1.7 to 1.8 um with 1.0/1.0 um inverters on the inputs, and to 1.3 to 1.4 um
+       with 1.0/0.65 um ones (1.0 to 1.2 um at fs). The swept 2.0 um pair then never switches under a
+       drive-1 inverter, and no check in CI would see it.
+     - high
+     - Sizes, the rule of choice and the failure edges are judged with the weakest inverter that drives
+       a pin of the library, and the swing bench uses it. A pytest case runs the swing at sf and fs,
+       which signoff lacks.
+     - The arc bench takes ``--driver weak``, an inverter of p 1.0 um and n 0.65 um (the output stage
+       of ``gird_mux2_1``, the weakest that drives a pin of the library), or ``--driver gird_inv_2``.
+       The swing bench with that driver and the sf and fs case come with the step
+       'gird_xnx2_1 resized on its extracted netlist'.
+   * - DR30
+     - The compressor cannot fit its 62-site limit. Four xnx2 pass modules at the style's 13 sites and
+       two mux cores at 10 take 72 sites before the restoring inverters, and two-finger pass devices
+       widen each module further.
+     - high
+     - The floorplan is settled before composing. Pass modules come down to about a transistor a site
+       with met1 and mcons over gate columns, in a step of their own, and the modules inside the
+       compressor are sized under that width budget, apart from the library cell.
+     - The step 'Dense cells', with its floorplan trial of the compressor within 62 sites.
+   * - DR31
+     - A first pass of five grid points for every side state costs about 400 transients per compressor
+       and corner. At 1.3 to 4.3 s each, two compressors at two corners take about 20 minutes on two
+       cores, beyond the 12-minute characterisation share.
+     - medium
+     - The first pass runs every state at the grid centre only, and the corners only for states within
+       5% of the slowest. One transient of a netlist of that size is timed in the budget benchmark.
+     - The step 'The characteriser and the Verilog writer', with the first pass at the grid centre and
+       one transient of two chained kit fa_1 timed by ``scripts/ci-budget.sh``.
+   * - DR32
+     - The kit-relative delay limits (2.0 and 2.2 times) stand 3% from the swept figure, while signoff
+       states that extractions other than its own differ by more than 5%, so the extractor chosen for
+       the kit's cells could decide the verdict.
+     - medium
+     - The kit's cells are extracted with ``signoff extract``, which serves kit cells too, so both
+       sides of every ratio come from one extractor.
+     - The kit's cells on the arc bench are extracted with ``signoff extract``, and
+       ``reports/kit-bench.md`` names the extractor of both sides.
+   * - DR33
+     - The energy-delay baseline multiplied the ss delay (1177 ps) by the tt energy (68 fJ), about 27%
+       more lenient than the ss energy, and the sweep quoted energy with the drivers where the bench
+       counts the inputs' charge.
+     - medium
+     - The baseline is the ss delay times the ss energy (53.7 fJ, from VPWR plus the inputs' charge),
+       measured on the arc bench with one definition.
+     - The energy-delay product at ss in ``reports/kit-bench.md`` is the ss delay times the ss energy
+       from VPWR plus the inputs' charge, defined once in ``char/arcs.py``.
+   * - DR34
+     - A schematic of the compressor with 2 fF on every inner net, every device at 0.65 um and drive-1
+       inverters on its inputs settles wrongly at ss in 8 of 32 states (P = 1, CIN = 0). P reaches
+       0.73 of VDD through three pfets, and the last module's feedback nfet holds its XOR node low.
+     - high
+     - Inverters rebuild D1, D1b, D2, P and Pb where a pass node would drive the next module, for 52
+       transistors against the document's 40, and the count report explains them. Every vector is
+       checked at tt, ss, sf and fs.
+     - The cmp42 vector bench at tt and ss and a project case at sf and fs, in the step
+       'The cmp42 vector bench'. The rebuilt nodes come with the step 'The gird_cmp42_1 layout'.
+
+A second reader then checked the dense-cells step against the rest of the plan and added these
+findings. With them, composed mode was dropped and the compressors are drawn flat.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR35
+     - With a dense start above 13 sites, the search would ask the xnx2 core's 13 to 15 sites again,
+       which stayed undecided at 4000 million each (29 to 47 minutes each), and accept the start's
+       layout with those widths undecided. The 100 million figure of the xor2s case fails the same
+       way.
+     - high
+     - In CI girdgen solves the joint problem at the start's width with the start as initial values,
+       and an unknown is exit 3. Widths below are asked only by the effort benchmark outside CI, and
+       the width keeps a pending row until each is refuted.
+     - The step 'Dense cells', where ``build/gen/CELL.json`` records the widths asked and the effort
+       report holds the rest.
+   * - DR36
+     - A start whose route misses objective 1, as both fixed placements of the xnx2 core do since the
+       contact forms, would still cap the width and put width ahead of contacts, so the contact report
+       fails or girdgen's counts disagree with it.
+     - high
+     - A start bounds the width only when its solve meets both objective bounds. Otherwise the search
+       goes upward from it with the bounds as assumptions, and exits 3 if nothing within 62 sites
+       meets them.
+     - The step 'Dense cells', with the test that girdgen's counts equal the report's on every cell
+       drawn from a start.
+   * - DR37
+     - The flat floorplan trial does not test what a composed compressor would build. At 8 sites a
+       module and 20 sites of drive-1 inverters, the composed sum is 68, over 62, before any junction.
+     - high
+     - The compressors are drawn flat from their dense start, and composed mode is dropped.
+     - Composed mode is dropped from the plan. The floorplan trial of the flat compressor in
+       ``reports/gen-effort.md``, beside the sum of its parts drawn one by one, comes with the step
+       'Dense cells'.
+   * - DR38
+     - Run after the xnx2 resize, the dense-cells step would redraw a cell whose sizes were chosen on
+       another layout (two-finger devices, with 11 sites refuted by placement alone), and could lose
+       the resize's 10 ps of margin to its delay figure.
+     - medium
+     - Dense cells come before the resize, so sizes are chosen on the layout that ships.
+     - The order of work (*GIRD architecture*, Order of work), in which the step 'Dense cells' comes
+       before the step 'gird_xnx2_1 resized on its extracted netlist'.
+   * - DR39
+     - Once xnx2 is drawn from a start, the feedback fault's edit of the fixed placement no longer
+       applies, and the faulted build would run a width search inside ``signoff run``, where a failed
+       build counts as a crash and not as a catch.
+     - medium
+     - girdgen records the start's columns. The patch deletes the pair and writes a fixed placement
+       from them, so its build is one route.
+     - The step 'Dense cells', with a pytest case that applies the patch to the current tree and runs
+       its build. Until then the patch edits the committed fixed placement of ``gird_xnx2_1``.
