@@ -136,10 +136,14 @@ def test_inv2_against_a_deck_written_apart(tmp_path):
 
     run = bench(tmp_path, cell="gird_inv_2", netlist=netlist, lef=ROOT / "build/lef/gird_inv_2.lef",
                 verilog=ROOT / "cells/gird_inv_2/gird_inv_2.v", models=models)
-    measured = {item["output_edge"]: item["delay_s"] for item in result(run, tmp_path)["arcs"]}
+    figures = result(run, tmp_path)
+    measured = {item["output_edge"]: item["delay_s"] for item in figures["arcs"]}
     assert measured["fall"] == pytest.approx(values["fall_delay"], rel=0.01)
     assert measured["rise"] == pytest.approx(values["rise_delay"], rel=0.01)
     assert abs(measured["rise"] - measured["fall"]) > 0.05 * measured["rise"]
+
+    # five sites of 0.46 um by the 5.44 um row
+    assert figures["summary"]["area_um2"] == pytest.approx(5 * 0.46 * 5.44)
 
 
 # failures
