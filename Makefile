@@ -24,9 +24,12 @@ $(error PDK_ROOT is not set: export PDK_ROOT as the folder that holds sky130A)
 endif
 endif
 
-.PHONY: all deps girdgen gen modules cases views extract sampler test promote signoff contacts margins contacts-kit kit-bench xnx2-sizing mux-chain clean FORCE
+LIB_TT := build/lib/gird__tt_025C_1v80.lib
+LIB_SS := build/lib/gird__ss_100C_1v60.lib
 
-all: gen modules views extract sampler kit-bench
+.PHONY: all deps girdgen gen modules cases views extract sampler test promote signoff contacts margins contacts-kit kit-bench characterise xnx2-sizing mux-chain clean FORCE
+
+all: gen modules views extract sampler kit-bench characterise
 
 deps: build/deps.stamp
 
@@ -41,6 +44,8 @@ extract: build/extract.stamp
 sampler: build/sampler/final.gds build/sampler/sampler.md
 
 kit-bench: build/kit-bench/kit-bench.md
+
+characterise: $(LIB_TT) $(LIB_SS) build/verilog/gird.v
 
 # packages and the venv
 build/deps.stamp: scripts/install-deps.sh requirements.txt
@@ -142,6 +147,24 @@ build/kit-bench/kit-bench.md: build/extract.stamp $(LEF) char/arcs.py char/kit_b
 	rm -f $@
 	python3 char/kit_bench.py --jobs $(NPROC) --out build/kit-bench --report $@
 
+# liberty at tt and ss from ngspice on the extracted netlists, one session a
+# cell, corner and input pin, and the verilog whose specify delays it gives
+build/char/tt.json build/char/ss.json &: build/extract.stamp $(LEF) char/characterise.py char/arcs.py char/char.toml \
+  signoff/gird.toml signoff/gird.limits.toml $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+	@mkdir -p build/char
+	rm -f build/char/tt.json build/char/ss.json
+	python3 char/characterise.py --jobs $(NPROC) --corners tt ss --out build/char
+
+build/lib/gird__%.lib: build/char/$$(firstword $$(subst _, ,$$*)).json char/liberty_out.py | build/deps.stamp
+	@mkdir -p build/lib
+	rm -f $@
+	$(VENV_PYTHON) char/liberty_out.py --record $< --out $@
+
+build/verilog/gird.v: $(LIB_TT) build/char/tt.json char/verilog_out.py char/char.toml | build/deps.stamp
+	@mkdir -p build/verilog
+	rm -f $@
+	$(VENV_PYTHON) char/verilog_out.py --liberty $(LIB_TT) --record build/char/tt.json --out $@
+
 xnx2-sizing:
 	python3 bench/xnx2_sizing/run.py --corner ss
 
@@ -154,6 +177,9 @@ promote: all
 	cp build/lef/gird_*_?.lef lef/
 	cp build/sampler/sampler.md reports/sampler.md
 	cp build/kit-bench/kit-bench.md reports/kit-bench.md
+	mkdir -p lib verilog
+	cp $(LIB_TT) $(LIB_SS) lib/
+	cp build/verilog/gird.v verilog/gird.v
 
 signoff: all
 	signoff run signoff/gird.toml
