@@ -249,13 +249,14 @@ class Session:
         self.log.close()
 
 
-def values(text, names, where):
-    """The values printed for names; a name missing, printed twice or unreadable fails."""
+def values(text, names, where, crossings=None):
+    """The values printed for names and crossings; a name printed twice or unreadable fails, as does a name
+    missing, and a crossing missing is an output that never crossed its level."""
     errors = [line.strip() for line in text.splitlines() if re.match(r"^\s*(error|fatal)", line, re.I)]
     found = {}
     for line in text.splitlines():
         match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
-        if not match or match[1].lower() not in names:
+        if not match or (match[1].lower() not in names and match[1].lower() not in (crossings or {})):
             continue
         name = match[1].lower()
         if name in found:
@@ -265,6 +266,10 @@ def values(text, names, where):
         found[name] = float(match[2])
         if not math.isfinite(found[name]):
             raise CharError(f"{where}: ngspice gave {name} = {match[2]}")
+    crossings = crossings or {}
+    for name, text_of in crossings.items():
+        if name not in found:
+            raise CharError(f"{where}: {text_of}")
     missing = [name for name in names if name not in found]
     if missing:
         said = f" ({errors[0]})" if errors else ""
@@ -300,6 +305,7 @@ def run_unit(session, cell, pin, unit, point, config, conditions):
                          else f"when v({out}) < {settled:.6g}")
     lines += ["reset", "stop " + " ".join(condition), f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"]
     names = ["t_end", "q_vpwr", "q_in", "p_start"]
+    crossings = {}
     for number, moved in enumerate(unit["outputs"]):
         out, edge = node(moved["output"]), moved["edge"]
         first, last = (low, high) if edge == "rise" else (high, low)
@@ -307,7 +313,10 @@ def run_unit(session, cell, pin, unit, point, config, conditions):
                   f"targ v({out}) val={half:.6g} {edge}=1",
                   f"meas tran s{number} trig v({out}) val={first:.6g} {edge}=1 targ v({out}) val={last:.6g} {edge}=1",
                   f"let e{number} = v({out})[length(time) - 1]", f"print e{number}"]
-        names += [f"d{number}", f"s{number}", f"e{number}"]
+        names.append(f"e{number}")
+        crossings[f"d{number}"] = f"{moved['output']} never crossed {config['delay_at']:.0%} of VDD"
+        crossings[f"s{number}"] = (f"{moved['output']} never crossed {config['slew_low']:.0%} and "
+                                   f"{config['slew_high']:.0%} of VDD")
     lines += ["let last = length(time) - 1", "let t_end = time[last]", "let qv = integ(-i(vpwr))",
               f"let qi = integ(-i(vin_{pin.lower()}))", "let q_vpwr = qv[last]", "let q_in = qi[last]",
               "let p_start = -i(vpwr)[0]",
@@ -315,7 +324,7 @@ def run_unit(session, cell, pin, unit, point, config, conditions):
 
     where = (f"{cell.name} {pin} {unit['edge']}, {arcs.side_text(unit['side'])}, "
              f"slew {slew * 1e9:g} ns, load {load * 1e12:g} pF")
-    found = values(session.send(lines), names, where)
+    found = values(session.send(lines), names, where, crossings)
     if found["t_end"] >= stop * (1 - 1e-6):
         raise CharError(f"{where}: the outputs had not settled within {config['settled']:.0%} of their rails "
                         f"{config['longest_ns']:g} ns after the input ramp")
@@ -331,9 +340,10 @@ def run_unit(session, cell, pin, unit, point, config, conditions):
                             f"transition {found[f's{number}']:g} s")
         result["outputs"][moved["output"]] = {"delay_s": found[f"d{number}"], "transition_s": found[f"s{number}"]}
     # the energy the cell draws for this edge: from the supply, less leakage over the run and the charge that
-    # the supply leaves on every load it raises
-    raised = sum(1 for moved in unit["outputs"] if moved["edge"] == "rise")
-    result["internal_j"] = (result["supply_j"] - result["leakage_w"] * result["end_s"] - raised * load * vdd ** 2)
+    # the supply has left on every load it raised; the run stops short of the rail, so the charge is taken at
+    # the level the load reached
+    raised = sum(found[f"e{number}"] for number, moved in enumerate(unit["outputs"]) if moved["edge"] == "rise")
+    result["internal_j"] = result["supply_j"] - result["leakage_w"] * result["end_s"] - load * vdd * raised
     return result
 
 

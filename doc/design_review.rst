@@ -381,8 +381,10 @@ changed plan added DR29 to DR34.
      - ``char/`` runs ngspice itself, one session a worker with the models loaded once, and writes
        Liberty through liberty-parser. The arc bench comes first as a step of its own.
      - The arc bench (``char/arcs.py``, tested by ``tests/test_arcs.py``) runs one ngspice session for
-       a cell and a corner and loads the models once. Liberty through liberty-parser comes with the
-       step 'The characteriser and the Verilog writer'.
+       a cell and a corner and loads the models once. ``char/characterise.py`` runs one ngspice session
+       for each cell, corner and input pin, and ``char/liberty_out.py`` writes both libraries through
+       liberty-parser. ``tests/test_characterise.py`` reads them back against the runs, and signoff's
+       liberty and arcs checks pass on both in ``signoff run signoff/gird.toml``.
    * - DR29
      - The xnx2 sizes and the feedback pair's failure edge were judged with ideal or ``gird_inv_2``
        drivers. On the schematic at ss with the swept pass sizes, the edge falls from 2.9 um of

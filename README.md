@@ -19,11 +19,12 @@ writes Magic `.mag`.
 | `make contacts-kit` | writes `reports/contacts-kit.md`, the contact report of eight kit cells beside ours |
 | `python3 char/arcs.py --cell CELL` | the arc bench on one cell's extracted netlist at one corner (`--corner`, `--ramp`, `--load`, `--driver`), printing `name = value` lines and writing `build/arcs/CELL_CORNER/arcs.json` |
 | `make kit-bench` | runs every logic cell and its nearest kit cells through the arc bench at tt and ss, with the kit's cells extracted by `signoff extract`, and writes `build/kit-bench/kit-bench.md`; fails when the bench strays more than 15% from the kit's Liberty at tt |
+| `make characterise` | characterises every logic cell of `signoff/gird.toml` at tt and ss on its extracted netlist (`build/char/CORNER.json`), writes `build/lib/gird__tt_025C_1v80.lib` and `build/lib/gird__ss_100C_1v60.lib` and the Verilog model with specify delays `build/verilog/gird.v` |
 | `make xnx2-sizing` | runs the xnx2 schematic at ss over six sets of pass and feedback sizes and prints the table of its notes |
 | `make mux-chain` | runs four extracted `gird_mux2_1` in series against one at tt and prints both delays and their ratio |
-| `make promote` | copies the built `.mag` and LEF views under `build/` to the committed `mag/` and `lef/`, the sampler's tap report to `reports/sampler.md` and the kit bench to `reports/kit-bench.md` |
+| `make promote` | copies the built `.mag` and LEF views under `build/` to the committed `mag/` and `lef/`, the sampler's tap report to `reports/sampler.md`, the kit bench to `reports/kit-bench.md`, the Liberty to `lib/` and the Verilog model to `verilog/gird.v` |
 | `make signoff` | runs `signoff run signoff/gird.toml` on the built views |
-| `.ci/run` | the CI job: installs what it uses, runs `make` (the kit bench in its characterise stage), `make test` and `signoff run` whole, prints the pending list and each stage's time |
+| `.ci/run` | the CI job: installs what it uses, runs `make` (the kit bench and the characteriser in its characterise stage), `make test` and `signoff run` whole, prints the pending list and each stage's time |
 
 Every build step writes under `build/`, which is never committed. `PDK_ROOT` must name the folder that
 holds `sky130A`.
@@ -42,9 +43,12 @@ run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 - Catch2 3 (`catch2`)
 - Boost headers, for Boost.Polygon
 - Magic, ngspice, KLayout, OpenROAD (with OpenSTA's `sta`), Icarus Verilog and Yosys on `PATH`
-- Python 3.11, with pytest in `build/venv`
+- Python 3.11, with pytest and liberty-parser (with lark, numpy and sympy) in `build/venv`, pinned in
+  `requirements.txt`
 
-Every package the plan names is served by this machine's registries, so none was replaced.
+The plan's first characteriser, lctime, is not served by the registry that this machine reaches, so
+`char/` runs ngspice itself and reads and writes Liberty through liberty-parser, the nearest package that
+is served. Every other package the plan names is served.
 
 ## Cells
 
@@ -306,6 +310,53 @@ of their Liberty at tt. `gird_inv_2` takes 0.88 (tt) and 0.84 (ss) of the kit's 
 `xor2_1` (770.8 and 1175.9 ps, arc A fall with B = 0 to X fall). Every GIRD cell leaks 20 to 55 times
 more than its kit cell at tt, because the kit's pull-ups are `pfet_01v8_hvt` and ours are standard.
 
+## Characteriser
+
+`char/characterise.py` measures every logic cell that `signoff/gird.toml` names on the netlist that
+`signoff extract` writes, at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) from the locked limits, with the
+kit's combined models. A cell added to the configuration is characterised with no other change. Each
+worker is one ngspice session for one cell, corner and input pin, driven through ngspice's pipe mode,
+so the models are loaded once and every grid point is set by `alterparam`. Workers run on one thread
+each, as many at once as `--jobs` (the Makefile gives `nproc`), the longest first. A transient carries
+one edge of one input under one state of the other inputs and stops once every output that the edge
+moves stands within 2% of its rail.
+
+The grid of `char/char.toml` is 5 by 5: input transition 0.01, 0.04, 0.1, 0.4 and 1.5 ns (20% to 80%),
+and load 0.5, 2, 5, 15 and 50 fF. Inputs are straight ramps from rail to rail, so a transition of 0.1 ns
+takes 166.7 ps from 0% to 100%. Delays are taken at 50% and transitions between 20% and 80%, the kit's
+thresholds. Each table (output, sense and output edge of one input) holds its slowest side state, found
+in three passes:
+
+1. every side state at the grid's centre (0.1 ns, 5 fF);
+2. the states within 5% of the slowest there, at the grid's four corners, when more than one is;
+3. the slowest of those (the greatest sum of delays over the five points) over the whole grid.
+
+| figure | definition |
+|---|---|
+| `cell_rise`, `cell_fall` | input 50% to output 50%, from the table's slowest side state |
+| `rise_transition`, `fall_transition` | output 20% to 80%, from the same run |
+| `rise_power`, `fall_power` | energy from VPWR over the run, less the leakage of the starting state over the run and VDD times the charge that a rising output holds on its load at the end, shared equally among the outputs that the edge moves |
+| `rise_capacitance`, `fall_capacitance` | charge that the input source delivers over the run, over VDD, the greatest over the pin's side states at the grid's centre; `capacitance` is their mean |
+| `leakage_power` | VDD times the VPWR current at the dc operating point of every input state; `cell_leakage_power` is their mean |
+
+A pin whose sense depends on the other inputs (every arc of `gird_xnx2_1`, and S to Y of `gird_mux2_1`)
+has one timing group for each sense, with a `when` condition naming the states in which it holds, as
+`internal_power` has. The function of each output is taken from the cell's Verilog model through Icarus.
+`gird_tap_1` and `gird_fill_1` carry only their area and power pins, as the kit's physical cells do.
+`char/liberty_out.py` builds each library through liberty-parser and reads it back before writing it,
+and `char/verilog_out.py` writes `build/verilog/gird.v`, each cell's function with a specify block whose
+delays are the tt tables' entries at 0.1 ns and 5 fF, named in the file's first line. signoff's liberty
+and arcs checks judge both libraries and the Verilog model, and `[[rebuilt]]` holds the committed copies
+in `lib/` and `verilog/` equal to those just built.
+
+In the run of `make characterise` that wrote the committed Liberty, the transients a corner were 50 for
+`gird_inv_2`, 200 for `gird_xnx2_1` and 220 for `gird_mux2_1`, where the corner pass ran for A0 and A1.
+`tests/test_characterise.py` holds these counts, holds a stub xor of ideal switches to hand figures
+(delay a sixth of the ramp plus RC ln 2, transition RC ln 4, no energy beyond the load where the supply
+charges it), reads every library back through liberty-parser against the runs' JSON, and shows which
+table entry each specify delay of `gird_inv_2` is. A missing netlist, an ngspice that exits, a garbled
+number and an output that never crosses 50% all fail.
+
 ## Benches and faults
 
 | bench | run by | what it holds |
@@ -313,7 +364,8 @@ more than its kit cell at tt, because the kit's pull-ups are `pfet_01v8_hvt` and
 | `benches/xnx2_swing.sp` | signoff (`xnx2_swing`), on the extracted `gird_xnx2_1` at tt and ss | `high_min_frac` at least 0.9 and `low_max_frac` at most 0.1 on NX and NXN, over every ordered change of A and B (rows `xnx2_swing_high` and `xnx2_swing_low`); `nxn_ab11_frac`, NXN at A = B = 1 |
 | `bench/xnx2_hand/run.py` | `tests/test_fault_xnx2.py` | NXN at A = B = 1 without the feedback pair, within 10% of one pass nfet charging its extracted capacitance |
 | `bench/mux_chain/run.py` | `make mux-chain`, `tests/test_mux_chain.py` | four extracted `gird_mux2_1` in series within 15% of four single stages at tt |
-| `bench/xnx2_sizing/run.py` | `make xnx2-sizing` | the xnx2 schematic at ss over six size sets, for the notes |
+| `bench/xnx2_sizing/run.py` | `make characterise` | characterises every logic cell of `signoff/gird.toml` at tt and ss on its extracted netlist (`build/char/CORNER.json`), writes `build/lib/gird__tt_025C_1v80.lib` and `build/lib/gird__ss_100C_1v60.lib` and the Verilog model with specify delays `build/verilog/gird.v` |
+| `make xnx2-sizing` | the xnx2 schematic at ss over six size sets, for the notes |
 
 The swing bench bins each pass node by the value that it should hold in each phase, never by the level
 it reached, so a node stuck at the wrong rail is a failed high or low. `tests/test_xnx2_swing.py` runs
@@ -355,10 +407,10 @@ calculation on a small case in `tests/cases/taps/hand/`.
 | `gen/` | girdgen sources (`src/`) and its Catch2 tests (`tests/`) |
 | `cells/CELL/` | the sized schematic `CELL.spice`, the generator settings `CELL.toml`, the Verilog model `CELL.v` and the notes |
 | `modules/MODULE/` | the same for an inner module of the composed cells |
-| `char/` | the arc bench (`arcs.py`) and the kit bench (`kit_bench.py`), the first part of the characteriser |
+| `char/` | the arc bench (`arcs.py`), the kit bench (`kit_bench.py`), the characteriser (`characterise.py`, its grid in `char.toml`) and the Liberty and Verilog writers |
 | `bench/` | the project's own testbenches and their runners (`xnx2_sizing`, `xnx2_hand`, `mux_chain`) |
 | `scripts/` | Magic Tcl, KLayout Python and shell scripts of the build |
-| `mag/`, `lef/` | committed views, copied from `build/` by `make promote` |
+| `mag/`, `lef/`, `lib/`, `verilog/` | committed views, copied from `build/` by `make promote` |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | pytest cases, inputs written here in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 | `benches/` | ngspice testbenches that signoff runs |
