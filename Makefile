@@ -27,9 +27,9 @@ endif
 LIB_TT := build/lib/gird__tt_025C_1v80.lib
 LIB_SS := build/lib/gird__ss_100C_1v60.lib
 
-.PHONY: all deps girdgen gen modules cases views extract sampler test promote signoff contacts margins contacts-kit kit-bench characterise xnx2-sizing mux-chain clean FORCE
+.PHONY: all deps girdgen gen modules cases views extract sampler test promote signoff contacts margins contacts-kit kit-bench characterise kit-timing xnx2-sizing mux-chain clean FORCE
 
-all: gen modules views extract sampler kit-bench characterise
+all: gen modules views extract sampler kit-bench characterise kit-timing
 
 deps: build/deps.stamp
 
@@ -46,6 +46,8 @@ sampler: build/sampler/final.gds build/sampler/sampler.md
 kit-bench: build/kit-bench/kit-bench.md
 
 characterise: $(LIB_TT) $(LIB_SS) build/verilog/gird.v
+
+kit-timing: build/kit-timing/kit-timing.md
 
 # packages and the venv
 build/deps.stamp: scripts/install-deps.sh requirements.txt
@@ -165,6 +167,15 @@ build/verilog/gird.v: $(LIB_TT) build/char/tt.json char/verilog_out.py char/char
 	rm -f $@
 	$(VENV_PYTHON) char/verilog_out.py --liberty $(LIB_TT) --record build/char/tt.json --out $@
 
+# worst arc of each logic cell in its own Liberty and of the nearest kit cells in
+# the kit's, through one OpenSTA session a corner, with the arc bench run again
+# on the logic cells at the Liberty's slew
+build/kit-timing/kit-timing.md: $(LIB_TT) $(LIB_SS) char/kit_timing.py char/kit_bench.py char/arcs.py \
+  build/extract.stamp $(LEF) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) | build/deps.stamp
+	@mkdir -p build/kit-timing
+	rm -f $@
+	$(VENV_PYTHON) char/kit_timing.py --jobs $(NPROC) --out build/kit-timing --report $@
+
 xnx2-sizing:
 	python3 bench/xnx2_sizing/run.py --corner ss
 
@@ -177,6 +188,7 @@ promote: all
 	cp build/lef/gird_*_?.lef lef/
 	cp build/sampler/sampler.md reports/sampler.md
 	cp build/kit-bench/kit-bench.md reports/kit-bench.md
+	cp build/kit-timing/kit-timing.md reports/kit-timing.md
 	mkdir -p lib verilog
 	cp $(LIB_TT) $(LIB_SS) lib/
 	cp build/verilog/gird.v verilog/gird.v

@@ -3,7 +3,8 @@
 
 One worker is one ngspice session for one (cell, corner, input pin). It loads the models once and is driven
 through ngspice's pipe mode, one transient for each input edge under one side state at one grid point, with
-the grid point set by alterparam. Each transient stops when every output it moves has settled."""
+the grid point set by alter on the input sources and the loads. Each transient stops when every output it
+moves has settled."""
 import argparse
 import concurrent.futures
 import json
@@ -181,19 +182,24 @@ def deck(cell, conditions):
     if sorted(cell.order) != sorted(nodes):
         raise CharError(f"{shown(cell.netlist)}: {cell.name} has pins {' '.join(cell.order)}, "
                         f"the LEF {' '.join(sorted(nodes))}")
-    params = ["ramp=100p", "cl=5f", f"lead={conditions['lead_s']:g}"]
-    params += [f"{name.lower()}_0=0 {name.lower()}_1=0" for name in cell.pins.inputs]
     lines = [f"* char: {cell.name} at {conditions['corner']}, written by char/characterise.py",
              f".lib \"{conditions['models']}\" {conditions['process']}",
              f".include \"{cell.netlist.resolve()}\"", f".temp {conditions['temp']}",
-             f".param {' '.join(params)}", f"vpwr vpwr 0 {conditions['vdd']}", "vgnd vgnd 0 0"]
-    for name in cell.pins.inputs:
-        low = name.lower()
-        lines.append(f"vin_{low} {node(name)} 0 pwl(0 {{{low}_0}} {{lead}} {{{low}_0}} {{lead+ramp}} {{{low}_1}})")
+             f"vpwr vpwr 0 {conditions['vdd']}", "vgnd vgnd 0 0"]
+    lines += [f"vin_{name.lower()} {node(name)} 0 pwl(0 0 1n 0)" for name in cell.pins.inputs]
     lines.append(f"xdut {' '.join(nodes[name] for name in cell.order)} {cell.name}")
-    for name in cell.pins.outputs:
-        lines.append(f"cload_{name.lower()} {node(name)} 0 {{cl}}")
+    lines += [f"cload_{name.lower()} {node(name)} 0 5f" for name in cell.pins.outputs]
     return "\n".join(lines + [".end"]) + "\n"
+
+
+def set_point(levels, outputs, lead, ramp, load):
+    """The commands that set every input's ramp, from its first to its last level in volts, and every load.
+    alterparam would need a reset, which parses the circuit again and costs more than a transient."""
+    lines = []
+    for name, (first, last) in levels.items():
+        lines.append(f"alter vin_{name.lower()} pwl = [ 0 {first:g} {lead:.6g} {first:g} {lead + ramp:.6g} {last:g} ]")
+    lines += [f"alter cload_{name.lower()} = {load:.6g}" for name in outputs]
+    return lines
 
 
 class Session:
@@ -290,20 +296,21 @@ def run_unit(session, cell, pin, unit, point, config, conditions):
     step = min(ramp / 10, 5e-12)
     stop = lead + ramp + config["longest_ns"] * 1e-9
 
-    lines = [f"alterparam ramp={ramp:.6g}", f"alterparam cl={load:.6g}"]
+    levels = {}
     for name in cell.pins.inputs:
         if name == pin:
             start = 0 if unit["edge"] == "rise" else 1
             end = 1 - start
         else:
             start = end = unit["side"][name]
-        lines += [f"alterparam {name.lower()}_0={start * vdd:g}", f"alterparam {name.lower()}_1={end * vdd:g}"]
+        levels[name] = (start * vdd, end * vdd)
+    lines = set_point(levels, cell.pins.outputs, lead, ramp, load)
     condition = [f"when time > {lead + ramp:.6g}"]
     for moved in unit["outputs"]:
         out = node(moved["output"])
         condition.append(f"when v({out}) > {vdd - settled:.6g}" if moved["edge"] == "rise"
                          else f"when v({out}) < {settled:.6g}")
-    lines += ["reset", "stop " + " ".join(condition), f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"]
+    lines += ["stop " + " ".join(condition), f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"]
     names = ["t_end", "q_vpwr", "q_in", "p_start"]
     crossings = {}
     for number, moved in enumerate(unit["outputs"]):
@@ -352,10 +359,9 @@ def leakage(session, cell, conditions):
     states = []
     for index, bits in enumerate(arcs.gray(len(cell.pins.inputs))):
         state = dict(zip(cell.pins.inputs, bits))
-        lines = []
-        for name, value in state.items():
-            lines += [f"alterparam {name.lower()}_0={value * vdd:g}", f"alterparam {name.lower()}_1={value * vdd:g}"]
-        lines += ["reset", "op", f"let leak{index} = -i(vpwr)", f"print leak{index}", "destroy all"]
+        levels = {name: (value * vdd, value * vdd) for name, value in state.items()}
+        lines = set_point(levels, cell.pins.outputs, conditions["lead_s"], 1e-10, 5e-15)
+        lines += ["op", f"let leak{index} = -i(vpwr)", f"print leak{index}", "destroy all"]
         found = values(session.send(lines), [f"leak{index}"], f"{cell.name} leakage at {arcs.side_text(state)}")
         states.append({"state": state, "leakage_w": vdd * found[f"leak{index}"]})
     return states
