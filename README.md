@@ -20,11 +20,13 @@ writes Magic `.mag`.
 | `python3 char/arcs.py --cell CELL` | the arc bench on one cell's extracted netlist at one corner (`--corner`, `--ramp`, `--load`, `--driver`), printing `name = value` lines and writing `build/arcs/CELL_CORNER/arcs.json` |
 | `make kit-bench` | runs every logic cell and its nearest kit cells through the arc bench at tt and ss, with the kit's cells extracted by `signoff extract`, and writes `build/kit-bench/kit-bench.md`; fails when the bench strays more than 15% from the kit's Liberty at tt |
 | `make characterise` | characterises every logic cell of `signoff/gird.toml` at tt and ss on its extracted netlist (`build/char/CORNER.json`), writes `build/lib/gird__tt_025C_1v80.lib` and `build/lib/gird__ss_100C_1v60.lib` and the Verilog model with specify delays `build/verilog/gird.v` |
+| `make kit-timing` | OpenSTA on GIRD's Liberty and the kit's at 0.1 ns and 5 fF, beside the arc bench, written to `build/kit-timing/kit-timing.md` |
+| `python3 bench/fa_chain/run.py` | times one transient of two extracted `fa_1` chained through COUT, run as the characteriser runs one, for the budget projection of the compressors |
 | `make xnx2-sizing` | runs the xnx2 schematic at ss over six sets of pass and feedback sizes and prints the table of its notes |
 | `make mux-chain` | runs four extracted `gird_mux2_1` in series against one at tt and prints both delays and their ratio |
-| `make promote` | copies the built `.mag` and LEF views under `build/` to the committed `mag/` and `lef/`, the sampler's tap report to `reports/sampler.md`, the kit bench to `reports/kit-bench.md`, the Liberty to `lib/` and the Verilog model to `verilog/gird.v` |
+| `make promote` | copies the built `.mag` and LEF views under `build/` to the committed `mag/` and `lef/`, the sampler's tap report to `reports/sampler.md`, the kit bench to `reports/kit-bench.md`, the kit timing to `reports/kit-timing.md`, the Liberty to `lib/` and the Verilog model to `verilog/gird.v` |
 | `make signoff` | runs `signoff run signoff/gird.toml` on the built views |
-| `.ci/run` | the CI job: installs what it uses, runs `make` (the kit bench and the characteriser in its characterise stage), `make test` and `signoff run` whole, prints the pending list and each stage's time |
+| `.ci/run` | the CI job: installs what it uses, runs `make` (the kit bench, the characteriser and the kit timing in its characterise stage), `make test` and `signoff run` whole, prints the pending list and each stage's time |
 
 Every build step writes under `build/`, which is never committed. `PDK_ROOT` must name the folder that
 holds `sky130A`.
@@ -316,10 +318,15 @@ more than its kit cell at tt, because the kit's pull-ups are `pfet_01v8_hvt` and
 `signoff extract` writes, at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) from the locked limits, with the
 kit's combined models. A cell added to the configuration is characterised with no other change. Each
 worker is one ngspice session for one cell, corner and input pin, driven through ngspice's pipe mode,
-so the models are loaded once and every grid point is set by `alterparam`. Workers run on one thread
-each, as many at once as `--jobs` (the Makefile gives `nproc`), the longest first. A transient carries
-one edge of one input under one state of the other inputs and stops once every output that the edge
-moves stands within 2% of its rail.
+so the models are loaded once. Every grid point is set by `alter` on the input sources and the load
+capacitors. `alterparam` would need a `reset`, which parses the circuit again. In five runs of the
+first version of `bench/fa_chain/run.py`, which sent `alterparam` and `reset` before each transient as
+the characteriser then did, the reset of two chained `fa_1` took 0.17 to 0.28 s and the transient 0.08
+to 0.14 s, and with `alter` the CPU time of `make characterise` fell from 145 s to 118 s on this
+machine with the same tables (within 0.06%). Workers run on one thread each, as
+many at once as `--jobs` (the Makefile gives `nproc`), the longest first. A transient carries one edge
+of one input under one state of the other inputs and stops once every output that the edge moves
+stands within 2% of its rail.
 
 The grid of `char/char.toml` is 5 by 5: input transition 0.01, 0.04, 0.1, 0.4 and 1.5 ns (20% to 80%),
 and load 0.5, 2, 5, 15 and 50 fF. Inputs are straight ramps from rail to rail, so a transition of 0.1 ns
@@ -330,6 +337,10 @@ in three passes:
 1. every side state at the grid's centre (0.1 ns, 5 fF);
 2. the states within 5% of the slowest there, at the grid's four corners, when more than one is;
 3. the slowest of those (the greatest sum of delays over the five points) over the whole grid.
+
+signoff's arcs check compares every table at one grid point and at each sharp bend it finds, and in
+`signoff run signoff/gird.toml` every comparison lay within 1.7% (0.36 ps), so no point was added to the
+grid.
 
 | figure | definition |
 |---|---|
@@ -356,6 +367,13 @@ In the run of `make characterise` that wrote the committed Liberty, the transien
 charges it), reads every library back through liberty-parser against the runs' JSON, and shows which
 table entry each specify delay of `gird_inv_2` is. A missing netlist, an ngspice that exits, a garbled
 number and an output that never crosses 50% all fail.
+
+`char/kit_timing.py` (`make kit-timing`) reads GIRD's Liberty and the kit's in one OpenSTA session a
+corner and reports the worst arc of each logic cell and of its nearest kit cells at 0.1 ns and 5 fF,
+beside the arc bench run on the same cells at the same slew and load. `reports/kit-timing.md` is its
+committed copy. In the run that wrote it, `gird_inv_2` takes 0.95 (tt) and 0.86 (ss) of `inv_2`,
+`gird_mux2_1` 0.66 and 0.43 of `mux2_1`, and `gird_xnx2_1` 3.95 and 3.61 times `xor2_1` (767.9 and
+1167.3 ps, A fall with B = 0 to X fall). The Liberty and the arc bench agree within 0.1% on every cell.
 
 ## Benches and faults
 
@@ -408,7 +426,7 @@ calculation on a small case in `tests/cases/taps/hand/`.
 | `cells/CELL/` | the sized schematic `CELL.spice`, the generator settings `CELL.toml`, the Verilog model `CELL.v` and the notes |
 | `modules/MODULE/` | the same for an inner module of the composed cells |
 | `char/` | the arc bench (`arcs.py`), the kit bench (`kit_bench.py`), the characteriser (`characterise.py`, its grid in `char.toml`) and the Liberty and Verilog writers |
-| `bench/` | the project's own testbenches and their runners (`xnx2_sizing`, `xnx2_hand`, `mux_chain`) |
+| `bench/` | the project's own testbenches and their runners (`xnx2_sizing`, `xnx2_hand`, `mux_chain`, `fa_chain`) |
 | `scripts/` | Magic Tcl, KLayout Python and shell scripts of the build |
 | `mag/`, `lef/`, `lib/`, `verilog/` | committed views, copied from `build/` by `make promote` |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
