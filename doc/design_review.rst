@@ -415,8 +415,11 @@ changed plan added DR29 to DR34.
      - medium
      - The first pass runs every state at the grid centre only, and the corners only for states within
        5% of the slowest. One transient of a netlist of that size is timed in the budget benchmark.
-     - The step 'The characteriser and the Verilog writer', with the first pass at the grid centre and
-       one transient of two chained kit fa_1 timed by ``scripts/ci-budget.sh``.
+     - ``char/characterise.py`` runs every side state at the grid's centre and the corners only for
+       states within 5% of the slowest. ``scripts/ci-budget.sh`` times one transient of two chained
+       extracted kit fa_1 (0.1016 s, commit be02a29) and projects the characterise stage with both
+       compressors at 503.0 to 779.4 s. The upper figure is over the share and stands on the pending list
+       (``brief:ci:characterise_compressors``).
    * - DR32
      - The kit-relative delay limits (2.0 and 2.2 times) stand 3% from the swept figure, while signoff
        states that extractions other than its own differ by more than 5%, so the extractor chosen for
@@ -504,3 +507,45 @@ findings. With them, composed mode was dropped and the compressors are drawn fla
        from them, so its build is one route.
      - The step 'Dense cells', with a pytest case that applies the patch to the current tree and runs
        its build. Until then the patch edits the committed fixed placement of ``gird_xnx2_1``.
+
+Fifth round
+===========
+
+Building the characteriser added DR40 to DR42.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR40
+     - Setting each grid point with ``alterparam`` needs a ``reset``, which parses the circuit again. On two
+       chained fa_1 the reset took 0.17 to 0.28 s against 0.08 to 0.14 s for the transient, so most of
+       each grid point's time went to the reset.
+     - medium
+     - Each grid point is set by ``alter`` on the input sources and the load capacitors, and the models
+       stay loaded. The tables moved by less than 0.06%.
+     - ``bench/fa_chain/run.py`` times the characteriser's own transient, with its ``alter`` commands,
+       in ``scripts/ci-budget.sh``.
+   * - DR41
+     - A transient stops once its outputs stand within 2% of their rails, so the supply has not yet
+       given the last 2% of a rising load's charge. Subtracting the whole of C V^2 made internal energy
+       low by up to 3.2 fJ at 50 fF.
+     - medium
+     - The charge subtracted is the one that the load holds at the end of the run.
+     - ``tests/test_characterise.py``, where the stub xor's energy is held to zero beyond its load, and
+       signoff's arcs check on rise plus fall energy.
+   * - DR42
+     - With one table for each output, sense and output edge, a compressor may need up to twelve swept
+       side states an input. At the slowest, two compressors at two corners project to 779.4 s on two
+       cores, over the 12-minute share.
+     - medium
+     - The projection is reported and stands on the pending list. Where the compressor's tables share
+       their slowest states the figure falls toward the least, 503.0 s.
+     - ``scripts/ci-budget.sh`` (``reports/ci-budget.md``) and the pending row
+       ``brief:ci:characterise_compressors``, settled when ``gird_cmp42_1`` is characterised in the step
+       'The gird_cmp42_1 layout'.

@@ -339,8 +339,8 @@ in three passes:
 3. the slowest of those (the greatest sum of delays over the five points) over the whole grid.
 
 signoff's arcs check compares every table at one grid point and at each sharp bend it finds, and in
-`signoff run signoff/gird.toml` every comparison lay within 1.7% (0.36 ps), so no point was added to the
-grid.
+`signoff run signoff/gird.toml` every delay and slew lay within 1.7% of its ngspice figure, so no point
+was added to the grid.
 
 | figure | definition |
 |---|---|
