@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Delay, transition, energy, pin capacitance and leakage tables of every logic cell at each corner.
-
-One worker is one ngspice session for one (cell, corner, input pin). It loads the models once and is driven
-through ngspice's pipe mode, one transient for each input edge under one side state at one grid point, with
-the grid point set by alter on the input sources and the loads. Each transient stops when every output it
-moves has settled."""
+"""Liberty tables of every logic cell of the library, from ngspice on the extracted netlists."""
 import argparse
 import concurrent.futures
 import json
@@ -528,10 +523,7 @@ def main(argv=None):
         for name in names:
             netlist = Path(args.extracted.format(cell=name))
             lef = Path(args.lef.format(cell=name))
-            cell = load_cell(name, lef, netlist, [Path(args.verilog.format(cell=name))])
-            if cell.logic:
-                arcs.require(netlist, "extracted netlist")
-            cells.append(cell)
+            cells.append(load_cell(name, lef, netlist, [Path(args.verilog.format(cell=name))]))
         for corner in args.corners:
             (args.out / f"{corner}.json").unlink(missing_ok=True)
         results = run_all(cells, args.corners, config, args)

@@ -256,14 +256,10 @@ def arc_name(arc):
 
 
 def worst(found):
-    """The arc of the greatest delay; of equal delays, the first."""
-    if not found:
-        raise KitTimingError("no arcs to judge")
-    slowest = found[0]
-    for arc in found[1:]:
-        if arc["delay_s"] > slowest["delay_s"]:
-            slowest = arc
-    return slowest
+    try:
+        return arcs.worst(found)
+    except arcs.ArcError as error:
+        raise KitTimingError(str(error)) from None
 
 
 def over_band(ratio):

@@ -113,11 +113,11 @@ def primary(entry, kind):
     return names[0]
 
 
-def input_pin(entry, pin, result):
+def input_pin(entry, pin, result, settings):
     """Pin capacitance: the charge that the input draws over the swing, the greatest over its side states at
     the grid's centre, for the rising and the falling edge."""
     vdd = result["conditions"]["vdd"]
-    middle = f"{len(result['settings_slews']) // 2},{len(result['settings_loads']) // 2}"
+    middle = f"{len(settings['slews_ns']) // 2},{len(settings['loads_pf']) // 2}"
     charge = {"rise": [], "fall": []}
     for unit in result["units"]:
         charge[unit["edge"]].append(abs(unit["points"][middle]["input_charge_c"]) / vdd)
@@ -200,15 +200,12 @@ def cell_group(name, entry, settings):
     attributes = [Attribute("area", number(entry["area_um2"]))]
     groups = []
     if "pins" in entry:
-        for pin in entry["inputs"]:
-            result = entry["pins"][pin]
-            result["settings_slews"], result["settings_loads"] = settings["slews_ns"], settings["loads_pf"]
         mean, states = leakage_of(entry)
         attributes.append(Attribute("cell_leakage_power", mean))
         groups += states
     groups += pg_pins(entry)
     if "pins" in entry:
-        groups += [input_pin(entry, pin, entry["pins"][pin]) for pin in entry["inputs"]]
+        groups += [input_pin(entry, pin, entry["pins"][pin], settings) for pin in entry["inputs"]]
         groups += [output_pin(entry, output, settings) for output in entry["outputs"]]
     return Group("cell", [quoted(name)], attributes=attributes, groups=groups)
 
