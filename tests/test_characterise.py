@@ -64,6 +64,14 @@ def test_states_within_five_percent_of_the_slowest(order):
     assert sorted(characterise.within(centre, 0.05)) == ["close", "slow"]
 
 
+@pytest.mark.xfail(strict=True, reason="a table holds one side state over the whole grid, so where two states cross "
+                                      "between the points that were compared, the table is not the slowest at every point")
+def test_crossing_states_leave_the_slowest_at_every_point():
+    states = [("B=0", [100e-12, 1000e-12]), ("B=1", [150e-12, 900e-12])]
+    chosen = dict(states)[characterise.slowest(states)]
+    assert all(chosen[point] == max(delays[point] for _, delays in states) for point in range(2))
+
+
 def test_no_state_is_no_pick():
     with pytest.raises(characterise.CharError, match="no side state"):
         characterise.slowest([])

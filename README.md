@@ -366,7 +366,9 @@ In the run of `make characterise` that wrote the committed Liberty, the transien
 (delay a sixth of the ramp plus RC ln 2, transition RC ln 4, no energy beyond the load where the supply
 charges it), reads every library back through liberty-parser against the runs' JSON, and shows which
 table entry each specify delay of `gird_inv_2` is. A missing netlist, an ngspice that exits, a garbled
-number and an output that never crosses 50% all fail.
+number and an output that never crosses 50% all fail. One case stands as a listed miss: a table holds
+one side state over the whole grid, so where two states cross between the points compared in the
+second pass, the table is not the slowest at every point.
 
 `char/kit_timing.py` (`make kit-timing`) reads GIRD's Liberty and the kit's in one OpenSTA session a
 corner and reports the worst arc of each logic cell and of its nearest kit cells at 0.1 ns and 5 fF,
