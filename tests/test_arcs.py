@@ -121,22 +121,30 @@ def test_stub_against_hand_figures(tmp_path):
     assert "energy_vpwr_fj = 8.08" in run.stdout.splitlines()
 
 
-def test_inv2_against_a_deck_written_apart(tmp_path):
+@pytest.fixture(scope="module")
+def inv2(tmp_path_factory):
+    """The extracted gird_inv_2 on the bench and on a deck written apart from it."""
     netlist = ROOT / "build/extracted/gird_inv_2.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing: run make extract", pytrace=False)
+    work = tmp_path_factory.mktemp("inv2")
     models = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    deck = tmp_path / "apart.spice"
+    deck = work / "apart.spice"
     deck.write_text(string.Template((CASES / "inv2_apart.spice").read_text()).substitute(
         models=models, netlist=netlist))
-    done = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True, text=True,
+    done = subprocess.run(["ngspice", "-b", deck], cwd=work, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
     values, _ = arcs.figures(done.stdout)
-    assert done.returncode == 0 and {"fall_delay", "rise_delay"} <= set(values), done.stdout[-2000:]
+    wanted = {"fall_delay", "rise_delay", "rise_charge", "fall_charge"}
+    assert done.returncode == 0 and wanted <= set(values), done.stdout[-2000:]
 
-    run = bench(tmp_path, cell="gird_inv_2", netlist=netlist, lef=ROOT / "build/lef/gird_inv_2.lef",
+    run = bench(work, cell="gird_inv_2", netlist=netlist, lef=ROOT / "build/lef/gird_inv_2.lef",
                 verilog=ROOT / "cells/gird_inv_2/gird_inv_2.v", models=models)
-    figures = result(run, tmp_path)
+    return values, result(run, work)
+
+
+def test_inv2_against_a_deck_written_apart(inv2):
+    values, figures = inv2
     measured = {item["output_edge"]: item["delay_s"] for item in figures["arcs"]}
     assert measured["fall"] == pytest.approx(values["fall_delay"], rel=0.01)
     assert measured["rise"] == pytest.approx(values["rise_delay"], rel=0.01)
@@ -144,6 +152,16 @@ def test_inv2_against_a_deck_written_apart(tmp_path):
 
     # five sites of 0.46 um by the 5.44 um row
     assert figures["summary"]["area_um2"] == pytest.approx(5 * 0.46 * 5.44)
+
+
+def test_inv2_input_energy_is_the_net_charge(inv2):
+    # the source's current rings in sign after each edge under trapezoidal integration, so only the
+    # net charge of a slot is its energy; A's fall delivers none
+    values, figures = inv2
+    energy = {event["edge"]: event["inputs_j"] for event in figures["events"]}
+    assert abs(energy["fall"]) < 0.01 * energy["rise"]
+    assert energy["rise"] == pytest.approx(-VDD * values["rise_charge"], rel=0.01)
+    assert values["fall_charge"] == pytest.approx(-values["rise_charge"], rel=0.01)
 
 
 # failures

@@ -12,4 +12,6 @@ cl out 0 5f
 .tran 1p 6n 0 1p
 .meas tran fall_delay trig v(in) val=0.9 rise=1 targ v(out) val=0.9 fall=1
 .meas tran rise_delay trig v(in) val=0.9 fall=1 targ v(out) val=0.9 rise=1
+.meas tran rise_charge integ i(vin) from=0.5n to=3n
+.meas tran fall_charge integ i(vin) from=3n to=6n
 .end
