@@ -247,19 +247,22 @@ def deck(cell, netlist, pins, order, first, events, stop, conditions, driver, dr
         lines.append(f"cload_{name.lower()} {node[name]} 0 {conditions['load_f']:g}")
 
     sources = [f"vin_{name.lower()}" for name in pins.inputs]
-    if driver == "none":
-        charge = " + ".join(f"(abs(i({source})) - i({source}))/2" for source in sources)
-    else:
-        charge = "-i(vdrv)"
     control = [".control", "set num_threads=1",
-               f"tran {conditions['step_s']:g} {stop:g} 0 {conditions['max_step_s']:g}",
-               f"let inputs_in = {charge}"]
+               f"tran {conditions['step_s']:g} {stop:g} 0 {conditions['max_step_s']:g}"]
+    if driver != "none":
+        control.append("let inputs_in = -i(vdrv)")
     for index, event in enumerate(events):
         if event.kind == "set":
             continue
         begin, end = event.start, event.start + slot
         control.append(f"meas tran qv{index} integ i(vpwr) from={begin:g} to={end:g}")
-        control.append(f"meas tran qi{index} integ inputs_in from={begin:g} to={end:g}")
+        if driver == "none":
+            # a source's current rings in sign after an edge under trapezoidal integration, so each
+            # source is measured by its net charge over the slot and never by its positive half
+            control += [f"meas tran qi{index}_{number} integ i({source}) from={begin:g} to={end:g}"
+                        for number, source in enumerate(sources)]
+        else:
+            control.append(f"meas tran qi{index} integ inputs_in from={begin:g} to={end:g}")
         edge = "rise" if event.kind == "rise" else "fall"
         for number, (output, out_edge) in enumerate(event.outputs):
             low, high = 0.2 * vdd, 0.8 * vdd
@@ -342,8 +345,13 @@ def collect(text, pins, events, conditions):
             arcs.append({"pin": event.pin, "edge": event.kind, "side": event.side, "output": output,
                          "output_edge": edge, "delay_s": values[name],
                          "transition_s": get(f"s{index}_{number}", label), "arc": label})
+        if conditions["driver"] == "none":
+            # a source that takes back more than it gives, as a falling input does, counts as none
+            delivered = sum(max(0.0, -get(f"qi{index}_{number}", where)) for number in range(len(pins.inputs)))
+        else:
+            delivered = get(f"qi{index}", where)
         energies.append({"pin": event.pin, "edge": event.kind, "side": event.side,
-                         "vpwr_j": -vdd * get(f"qv{index}", where), "inputs_j": vdd * get(f"qi{index}", where)})
+                         "vpwr_j": -vdd * get(f"qv{index}", where), "inputs_j": vdd * delivered})
 
     leakage = []
     for index, bits in enumerate(itertools.product((0, 1), repeat=len(pins.inputs))):
@@ -471,7 +479,8 @@ def measure(args):
                 "delay": "input 50% to output 50%",
                 "transition": "output 20% to 80%",
                 "energy_vpwr": "VDD times the charge drawn from VPWR in the event's slot, mean over input edges",
-                "energy_inputs": ("VDD times the charge the input sources deliver into the cell" if args.driver == "none"
+                "energy_inputs": ("VDD times the net charge that each input source delivers into the cell, where it delivers more "
+                                  "than it takes back," if args.driver == "none"
                                   else "VDD times the charge drawn from the drivers' supply") +
                                  " in the event's slot, mean over input edges",
                 "leakage": "VDD times the VPWR current at the dc operating point of each input state",

@@ -549,3 +549,9 @@ Building the characteriser added DR40 to DR42.
      - ``scripts/ci-budget.sh`` (``reports/ci-budget.md``) and the pending row
        ``brief:ci:characterise_compressors``, settled when ``gird_cmp42_1`` is characterised in the step
        'The gird_cmp42_1 layout'.
+   * - DR43
+     - The half-wave of each input source's current kept the positive half of trapezoidal ringing, so
+       input energies read 14% high on ``gird_inv_2``.
+     - medium
+     - Each source counts its net charge over the slot, where positive.
+     - ``tests/test_arcs.py``, against a deck written apart.

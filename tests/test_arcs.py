@@ -155,8 +155,6 @@ def test_inv2_against_a_deck_written_apart(inv2):
 
 
 def test_inv2_input_energy_is_the_net_charge(inv2):
-    # the source's current rings in sign after each edge under trapezoidal integration, so only the
-    # net charge of a slot is its energy; A's fall delivers none
     values, figures = inv2
     energy = {event["edge"]: event["inputs_j"] for event in figures["events"]}
     assert abs(energy["fall"]) < 0.01 * energy["rise"]
@@ -214,6 +212,7 @@ def test_recorded_log_replays(tmp_path):
     (lambda text: text.replace("d0_0                =  ", "d0_0                =  4.7.8"), "cannot read ngspice's line"),
     (lambda text: text.replace("arcs_done = 1", ""), "ngspice stopped before the end of the bench"),
     (lambda text: text.replace("qv0", "qx0"), "ngspice gave no qv0"),
+    (lambda text: text.replace("qi0_0", "qx0_0"), "ngspice gave no qi0_0"),
     (lambda text: text + "lv0 = 1e-12\n", "ngspice printed lv0 twice"),
     (lambda text: text.replace("li1 = ", "lx1 = "), "leakage at A=1: ngspice gave no li1"),
 ])

@@ -277,7 +277,7 @@ toggles on its own. The input edges follow each other in one transient, each in 
 | delay | input 50% to output 50%; the worst is printed with its arc, and the mean over every arc |
 | transition | output 20% to 80% |
 | energy from VPWR | VDD times the charge drawn from VPWR in the edge's slot, load included, mean over input edges |
-| energy from the inputs | VDD times the charge the input sources deliver into the cell in the slot (with a driver, the drivers' supply) |
+| energy from the inputs | VDD times the net charge that each input source delivers into the cell over the slot, where it is positive (with a driver, the net charge drawn from the drivers' supply) |
 | leakage | VDD times the VPWR current at the dc operating point of every input state |
 | area | the LEF size |
 
@@ -291,9 +291,11 @@ naming the arc. The bench prints `name = value` lines and writes JSON with every
 `tests/test_arcs.py` holds the bench to hand figures on a stub inverter of ideal switches, whose
 output swings through 10 kohm into 5 fF (transition tau ln 4, energy C V^2 on the output's rise and
 none on its fall, the input's charge on its rise, leakage V^2 over the open switch), and the delays of
-the extracted `gird_inv_2` to a deck written apart from the bench, within 1% on each edge. A stuck
-output, one that has not settled at the end of its slot (0.191 V from the rail against 0.170 V, which
-passes), a missing netlist and a garbled or cut-off ngspice log all fail.
+the extracted `gird_inv_2` to a deck written apart from the bench, within 1% on each edge. On the same
+cell the input's energy on A's rise is held within 1% of VDD times the net charge of that deck, and on
+A's fall below 1% of the rise. A stuck output, one that has not settled at the end of its slot (0.191 V
+from the rail against 0.170 V, which passes), a missing netlist and a garbled or cut-off ngspice log all
+fail.
 
 `char/kit_bench.py` (`make kit-bench`) runs every logic cell of `signoff/gird.toml` and its nearest kit
 cells (the cell's `kit_cell`, and `xnor2_1` beside `gird_xnx2_1`) through the bench at tt and ss,

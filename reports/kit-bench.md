@@ -5,20 +5,20 @@ Every cell below was measured by `char/arcs.py` on the netlist that `signoff ext
 
 | cell | corner | worst delay (ps) | worst arc | mean delay (ps) | worst transition (ps) | energy from VPWR (fJ) | energy from inputs (fJ) | leakage (nW) | leakage from inputs (nW) | area (um^2) |
 |---|---|---:|---|---:|---:|---:|---:|---:|---:|---:|
-| gird_inv_2 | tt | 51.9 | A fall, no side inputs: Y rise | 45.2 | 39.6 | 14.95 | 9.94 | 0.511 | 0.000 | 12.51 |
-| gird_inv_2 | ss | 61.9 | A fall, no side inputs: Y rise | 57.3 | 47.7 | 12.24 | 7.94 | 2.718 | 0.000 | 12.51 |
-| sky130_fd_sc_hd__inv_2 | tt | 59.2 | A fall, no side inputs: Y rise | 47.0 | 39.5 | 12.41 | 8.21 | 0.009 | 0.000 | 3.75 |
-| sky130_fd_sc_hd__inv_2 | ss | 74.1 | A fall, no side inputs: Y rise | 61.1 | 51.3 | 10.08 | 6.13 | 0.012 | 0.000 | 3.75 |
-| gird_xnx2_1 | tt | 770.8 | A fall, B=0: X fall | 325.2 | 459.0 | 41.07 | 29.71 | 0.627 | 0.507 | 40.04 |
-| gird_xnx2_1 | ss | 1175.9 | A fall, B=0: X fall | 570.3 | 685.8 | 32.50 | 23.24 | 3.468 | 2.715 | 40.04 |
-| sky130_fd_sc_hd__xor2_1 | tt | 188.2 | A fall, B=1: X rise | 151.7 | 173.1 | 19.03 | 9.10 | 0.015 | 0.000 | 8.76 |
-| sky130_fd_sc_hd__xor2_1 | ss | 267.8 | A fall, B=1: X rise | 222.5 | 249.2 | 15.44 | 7.27 | 0.026 | 0.000 | 8.76 |
-| sky130_fd_sc_hd__xnor2_1 | tt | 183.3 | A fall, B=0: Y rise | 128.8 | 170.3 | 18.04 | 9.63 | 0.017 | 0.000 | 8.76 |
-| sky130_fd_sc_hd__xnor2_1 | ss | 259.6 | A fall, B=0: Y rise | 188.5 | 242.8 | 14.60 | 7.29 | 0.022 | 0.000 | 8.76 |
-| gird_mux2_1 | tt | 208.0 | S fall, A0=0 A1=1: Y fall | 158.6 | 59.0 | 22.75 | 18.38 | 0.475 | 0.108 | 37.54 |
-| gird_mux2_1 | ss | 299.2 | S fall, A0=0 A1=1: Y fall | 229.3 | 77.3 | 18.34 | 14.78 | 2.843 | 0.742 | 37.54 |
-| sky130_fd_sc_hd__mux2_1 | tt | 340.7 | S fall, A0=0 A1=1: X fall | 241.0 | 75.8 | 21.25 | 7.03 | 0.022 | 0.000 | 11.26 |
-| sky130_fd_sc_hd__mux2_1 | ss | 580.4 | S fall, A0=0 A1=1: X fall | 402.9 | 119.3 | 17.04 | 5.33 | 0.024 | 0.000 | 11.26 |
+| gird_inv_2 | tt | 51.9 | A fall, no side inputs: Y rise | 45.2 | 39.6 | 14.95 | 8.73 | 0.511 | 0.000 | 12.51 |
+| gird_inv_2 | ss | 61.9 | A fall, no side inputs: Y rise | 57.3 | 47.7 | 12.24 | 6.74 | 2.718 | 0.000 | 12.51 |
+| sky130_fd_sc_hd__inv_2 | tt | 59.2 | A fall, no side inputs: Y rise | 47.0 | 39.5 | 12.41 | 7.60 | 0.009 | 0.000 | 3.75 |
+| sky130_fd_sc_hd__inv_2 | ss | 74.1 | A fall, no side inputs: Y rise | 61.1 | 51.3 | 10.08 | 5.89 | 0.012 | 0.000 | 3.75 |
+| gird_xnx2_1 | tt | 770.8 | A fall, B=0: X fall | 325.2 | 459.0 | 41.07 | 27.15 | 0.627 | 0.507 | 40.04 |
+| gird_xnx2_1 | ss | 1175.9 | A fall, B=0: X fall | 570.3 | 685.8 | 32.50 | 21.21 | 3.468 | 2.715 | 40.04 |
+| sky130_fd_sc_hd__xor2_1 | tt | 188.2 | A fall, B=1: X rise | 151.7 | 173.1 | 19.03 | 7.53 | 0.015 | 0.000 | 8.76 |
+| sky130_fd_sc_hd__xor2_1 | ss | 267.8 | A fall, B=1: X rise | 222.5 | 249.2 | 15.44 | 5.80 | 0.026 | 0.000 | 8.76 |
+| sky130_fd_sc_hd__xnor2_1 | tt | 183.3 | A fall, B=0: Y rise | 128.8 | 170.3 | 18.04 | 7.95 | 0.017 | 0.000 | 8.76 |
+| sky130_fd_sc_hd__xnor2_1 | ss | 259.6 | A fall, B=0: Y rise | 188.5 | 242.8 | 14.60 | 6.13 | 0.022 | 0.000 | 8.76 |
+| gird_mux2_1 | tt | 208.0 | S fall, A0=0 A1=1: Y fall | 158.6 | 59.0 | 22.75 | 17.26 | 0.475 | 0.108 | 37.54 |
+| gird_mux2_1 | ss | 299.2 | S fall, A0=0 A1=1: Y fall | 229.3 | 77.3 | 18.34 | 13.88 | 2.843 | 0.742 | 37.54 |
+| sky130_fd_sc_hd__mux2_1 | tt | 340.7 | S fall, A0=0 A1=1: X fall | 241.0 | 75.8 | 21.25 | 5.31 | 0.022 | 0.000 | 11.26 |
+| sky130_fd_sc_hd__mux2_1 | ss | 580.4 | S fall, A0=0 A1=1: X fall | 402.9 | 119.3 | 17.04 | 4.06 | 0.024 | 0.000 | 11.26 |
 
 ## Ratios
 
@@ -26,10 +26,10 @@ Each ratio is the GIRD cell's figure over the kit cell's. The energy-delay produ
 
 | GIRD cell | kit cell | worst delay tt | worst delay ss | energy tt | energy-delay product ss (ps fJ) | energy-delay ss | leakage tt | area |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| gird_inv_2 | sky130_fd_sc_hd__inv_2 | 0.88 | 0.84 | 1.21 | 1250 against 1201 | 1.04 | 54.4 | 3.33 |
-| gird_xnx2_1 | sky130_fd_sc_hd__xor2_1 | 4.10 | 4.39 | 2.52 | 65546 against 6082 | 10.78 | 40.5 | 4.57 |
-| gird_xnx2_1 | sky130_fd_sc_hd__xnor2_1 | 4.21 | 4.53 | 2.56 | 65546 against 5684 | 11.53 | 37.2 | 4.57 |
-| gird_mux2_1 | sky130_fd_sc_hd__mux2_1 | 0.61 | 0.52 | 1.45 | 9910 against 12981 | 0.76 | 21.6 | 3.33 |
+| gird_inv_2 | sky130_fd_sc_hd__inv_2 | 0.88 | 0.84 | 1.18 | 1175 against 1183 | 0.99 | 54.4 | 3.33 |
+| gird_xnx2_1 | sky130_fd_sc_hd__xor2_1 | 4.10 | 4.39 | 2.57 | 63161 against 5688 | 11.10 | 40.5 | 4.57 |
+| gird_xnx2_1 | sky130_fd_sc_hd__xnor2_1 | 4.21 | 4.53 | 2.63 | 63161 against 5380 | 11.74 | 37.2 | 4.57 |
+| gird_mux2_1 | sky130_fd_sc_hd__mux2_1 | 0.61 | 0.52 | 1.51 | 9642 against 12243 | 0.79 | 21.6 | 3.33 |
 
 ## Under the weakest driver
 
@@ -56,16 +56,16 @@ The same cells with each input driven through the weakest inverter that drives a
 
 | kit cell | corner | worst delay extracted (ps) | worst delay schematic (ps) | extracted / schematic | energy extracted (fJ) | energy schematic (fJ) |
 |---|---|---:|---:|---:|---:|---:|
-| sky130_fd_sc_hd__fa_1 | tt | 607.9 | 376.9 | 1.61 | 47.29 | 32.63 |
-| sky130_fd_sc_hd__fa_1 | ss | 1051.3 | 630.0 | 1.67 | 37.26 | 25.29 |
-| sky130_fd_sc_hd__inv_2 | tt | 59.2 | 55.4 | 1.07 | 20.62 | 18.65 |
-| sky130_fd_sc_hd__inv_2 | ss | 74.1 | 68.6 | 1.08 | 16.21 | 14.77 |
-| sky130_fd_sc_hd__mux2_1 | tt | 340.7 | 244.8 | 1.39 | 28.28 | 20.47 |
-| sky130_fd_sc_hd__mux2_1 | ss | 580.4 | 405.7 | 1.43 | 22.36 | 15.64 |
-| sky130_fd_sc_hd__xnor2_1 | tt | 183.3 | 157.1 | 1.17 | 27.67 | 22.49 |
-| sky130_fd_sc_hd__xnor2_1 | ss | 259.6 | 219.1 | 1.19 | 21.89 | 17.71 |
-| sky130_fd_sc_hd__xor2_1 | tt | 188.2 | 157.2 | 1.20 | 28.13 | 22.58 |
-| sky130_fd_sc_hd__xor2_1 | ss | 267.8 | 219.3 | 1.22 | 22.71 | 17.86 |
+| sky130_fd_sc_hd__fa_1 | tt | 607.9 | 376.9 | 1.61 | 43.59 | 30.45 |
+| sky130_fd_sc_hd__fa_1 | ss | 1051.3 | 630.0 | 1.67 | 34.44 | 23.75 |
+| sky130_fd_sc_hd__inv_2 | tt | 59.2 | 55.4 | 1.07 | 20.01 | 17.47 |
+| sky130_fd_sc_hd__inv_2 | ss | 74.1 | 68.6 | 1.08 | 15.97 | 13.89 |
+| sky130_fd_sc_hd__mux2_1 | tt | 340.7 | 244.8 | 1.39 | 26.56 | 19.28 |
+| sky130_fd_sc_hd__mux2_1 | ss | 580.4 | 405.7 | 1.43 | 21.09 | 15.06 |
+| sky130_fd_sc_hd__xnor2_1 | tt | 183.3 | 157.1 | 1.17 | 25.99 | 20.87 |
+| sky130_fd_sc_hd__xnor2_1 | ss | 259.6 | 219.1 | 1.19 | 20.72 | 16.47 |
+| sky130_fd_sc_hd__xor2_1 | tt | 188.2 | 157.2 | 1.20 | 26.56 | 21.06 |
+| sky130_fd_sc_hd__xor2_1 | ss | 267.8 | 219.3 | 1.22 | 21.24 | 16.60 |
 
 ## The bench against the kit's Liberty
 

@@ -56,7 +56,7 @@ run of `make kit-bench` that wrote `reports/kit-bench.md`. Energy is per input e
 | worst delay (ps), A fall to Y rise | ss | 61.9 | 74.1 | 0.84 |
 | mean delay (ps) | tt | 45.2 | 47.0 | 0.96 |
 | energy from VPWR (fJ) | tt | 14.95 | 12.41 | 1.20 |
-| energy from A (fJ) | tt | 9.94 | 8.21 | 1.21 |
+| energy from A (fJ) | tt | 8.73 | 7.60 | 1.15 |
 | leakage, mean of both states (nW) | tt | 0.511 | 0.009 | 54 |
 | area (um2) | | 12.51 | 3.75 | 3.33 |
 
