@@ -57,7 +57,7 @@ is served. Every other package the plan names is served.
 | cell | function | sites |
 |---|---|---|
 | `gird_inv_2` | inverter, Y = !A, drive 2 | 5 |
-| `gird_xnx2_1` | X = A xor B, XN = A xnor B, pass network with a feedback pair and output inverters | 16 |
+| `gird_xnx2_1` | X = A xor B, XN = A xnor B, pass network with a feedback pair and output inverters. A and B must each be driven by an output stage at least as strong as an inverter of `pfet_01v8` 1.0 um and `nfet_01v8` 0.65 um (that of `gird_mux2_1`), and weaker drivers, such as the kit's `nor3_1`, `nor4_1` and `and2_0`, can leave the cell latched with the wrong output | 16 |
 | `gird_mux2_1` | Y = S ? A1 : A0, transmission gates and two inverters that restore Y | 15 |
 | `gird_tap_1` | n-well tie to VPWR, substrate tie to VGND | 2 |
 | `gird_fill_1` | rails, wells and implants only | 1 |
@@ -318,7 +318,9 @@ more than its kit cell at tt, because the kit's pull-ups are `pfet_01v8_hvt` and
 
 `char/characterise.py` measures every logic cell that `signoff/gird.toml` names on the netlist that
 `signoff extract` writes, at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) from the locked limits, with the
-kit's combined models. A cell added to the configuration is characterised with no other change. Each
+kit's combined models. The Liberty and the Verilog delays hold at these two corners only, and no other
+temperature or supply is claimed. `gird_xnx2_1` is slower cold, so the ss Liberty does not bound its
+delay below 100 C. A cell added to the configuration is characterised with no other change. Each
 worker is one ngspice session for one cell, corner and input pin, driven through ngspice's pipe mode,
 so the models are loaded once. Every grid point is set by `alter` on the input sources and the load
 capacitors. `alterparam` would need a `reset`, which parses the circuit again. In five runs of the

@@ -4,9 +4,16 @@ X = A xor B and XN = A xnor B, from a pass network with a feedback pair and two 
 
 | port | direction | function |
 |---|---|---|
-| A, B | input | drive the pass devices' gates and their sources |
+| A, B | input | drive the pass devices' gates and their sources, each from an output stage at least as strong as an inverter of `sky130_fd_pr__pfet_01v8` 1.0 um and `sky130_fd_pr__nfet_01v8` 0.65 um |
 | X | output | A xor B |
 | XN | output | A xnor B |
+
+The least driver of A and B is the output stage of `gird_mux2_1`. When the inputs come to differ, the
+driver of the rising input must source the current of a pass pfet against the feedback nfet XN3, and
+the driver of the low input must sink against the feedback pfet XP3, both still on from the old state.
+Weaker drivers, such as the kit's `nor3_1`, `nor4_1` and `and2_0`, can lose that fight and leave the
+cell latched with the wrong output. The Liberty gives A and B as plain input pins, so STA does not see
+this limit.
 
 ## Circuit
 
@@ -82,3 +89,11 @@ Without its feedback pair (`tests/faults/xnx2_no_feedback.patch`) the cell still
 and only the swing rows fail. At A = B = 1, NXN then stands a threshold below VDD, and
 `bench/xnx2_hand/run.py` compares that level with one pass nfet of 0.65 um charging the node's extracted
 capacitance for the same 5 ns phase. `tests/test_fault_xnx2.py` holds the two within 10% at tt and ss.
+
+## Corners
+
+The Liberty and the Verilog delays hold at tt (1.8 V, 25 C) and ss (1.6 V, 100 C) only, and no other
+temperature or supply is claimed. The cell is slower cold, so the ss Liberty does not bound its delay
+below 100 C. Its slowest edge leaves NX a pfet threshold above ground, and the feedback pfet XP3 that
+must then complete NXN has a gate drive near its own threshold, whose current falls steeply as the
+threshold rises in the cold.
